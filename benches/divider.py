@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Divider ratios 9 to 31 at five input frequencies, loaded by the PFD, one corner."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mbatspc import sim  # noqa: E402
+from mbatspc.measure import MeasureError, crossings  # noqa: E402
+from mbatspc.waves import WaveError, read_waves  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCIES_GHZ = [2.0, 2.875, 3.75, 4.625, 5.5]
+RATIOS = list(range(9, 32))
+EDGE = 15e-12
+BIT_EDGE = 20e-12
+CLOCK_START = 100e-12
+RELEASE = 1.0e-9
+SIGNALS = ["v(ck)", "v(dout)", "v(xdut.pout)", "v(xdut.mc)", "i(vdiv)"]
+# maximum step as a fraction of the input period, coarse first
+STEPS_PER_PERIOD = [50, 200]
+BITS = ["p0", "p1", "p2", "p3", "s0", "s1"]
+
+
+def ratio_bits(ratio):
+    program, swallow = divmod(ratio, 3)
+    return [(program >> k) & 1 for k in range(4)] + [(swallow >> k) & 1 for k in range(2)]
+
+
+def schedule(period):
+    """Times at which each ratio's bits are applied, and the end of the run.
+
+    The first load comes at the first counter clock after reset release, so it
+    is known to within one prescaler cycle. Each later ratio is applied half-way
+    through the output period before its own, where the counter reads neither
+    P nor S, so that uncertainty is far inside the window."""
+    first_load = RELEASE + 2 * period
+    starts = [0.0]
+    load = first_load
+    for ratio in RATIOS[:-1]:
+        starts.append(load + ratio * period / 2)
+        load += ratio * period
+    return starts, load + (RATIOS[-1] + 3) * period
+
+
+def bit_pwl(index, starts, vdd):
+    points = [(0.0, vdd * ratio_bits(RATIOS[0])[index])]
+    for start, ratio in zip(starts[1:], RATIOS[1:]):
+        level = vdd * ratio_bits(ratio)[index]
+        points += [(start, points[-1][1]), (start + BIT_EDGE, level)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def deck_text(header, netlist, entry, frequency, starts, stop, waves, pfd, steps):
+    vdd = entry["vdd"]
+    period = 1 / frequency
+    sources = "\n".join(f"V{name} {name} 0 pwl({bit_pwl(k, starts, vdd)})" for k, name in enumerate(BITS))
+    if pfd:
+        # dout sees the PFD's div input buffer whatever en is. en is held low
+        # because with it high the dn output stage switches on the first dout edge,
+        # and at ff that switching stops Newton even at a 2.5 ps step.
+        load = "xpfd ref dout en up upb dn dnb vddb 0 pfd\nVref ref 0 0\nVen en 0 0"
+    else:
+        load = "xload dout doutb vddb 0 bench_inv nf=2"
+    return f"""* divider bench, {frequency / 1e9:.4g} GHz
+.include {header}
+.include {netlist}
+.include {ROOT / 'spice' / 'divider.sp'}
+* Gear, and chgtol near the node charges here (1e-16 C): with trap, or with the
+* default chgtol of 1e-14 that leaves the step unchecked, Newton fails on a
+* clock edge within a few hundred cycles (timestep too small).
+.options method=gear chgtol=1e-16
+
+.subckt bench_inv a y vdd vss nf=1
+Np y a vdd vdd pmos_rvt l=20n nfin={{nf}}
+Nn y a vss vss nmos_rvt l=20n nfin={{nf}}
+.ends bench_inv
+
+* every node starts at zero under full supply (uic), since the dynamic nodes
+* have no operating point
+Vdiv vddd 0 {{vdd}}
+Vbench vddb 0 {{vdd}}
+
+* ring buffer stand-in: 15 ps pulse, then 1 and 3 fins
+Vck cksrc 0 pulse(0 {{vdd}} {CLOCK_START:.3e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
+xdrv1 cksrc ckb vddb 0 bench_inv nf=1
+xdrv2 ckb ck vddb 0 bench_inv nf=3
+Cw_ckb ckb 0 {{0.15f*wire}}
+Cw_ck ck 0 {{1f*wire}}
+
+Vrst rst_n 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + BIT_EDGE:.6e} {{vdd}})
+{sources}
+
+xdut ck p0 p1 p2 p3 s0 s1 rst_n dout vddd 0 divider
+{load}
+Cw_dout dout 0 {{1f*wire}}
+
+.tran {min(period / 200, 1e-12):.3e} {stop:.6e} 0 {period / steps:.3e} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {waves} {' '.join(SIGNALS)}
+.endc
+.end
+"""
+
+
+def judge(t, dout, vdd, period, starts, stop):
+    """Per ratio, whether exactly one output period starts inside its window and lasts N input periods.
+
+    Edges need a full swing (a band of 30 % of vdd around vdd/2), so a runt
+    pulse at the PFD input counts as an extra edge or as none."""
+    rises = crossings(t, dout, vdd / 2, "rise", 0.3 * vdd)
+    falls = crossings(t, dout, vdd / 2, "fall", 0.3 * vdd)
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising edges on dout, the divider never ran")
+    windows = list(zip(starts, starts[1:] + [stop]))
+    results, highs = [], []
+    for ratio, (begin, end) in zip(RATIOS, windows):
+        # a period starts at every rise but the last
+        inside = np.flatnonzero((rises[:-1] >= max(begin, RELEASE)) & (rises[:-1] < end))
+        good = inside.size == 1
+        if good:
+            k = inside[0]
+            length = (rises[k + 1] - rises[k]) / period
+            good = abs(length - ratio) < 0.25
+            fall = falls[np.searchsorted(falls, rises[k])] if falls[-1] > rises[k] else np.inf
+            highs.append((fall - rises[k]) / period)
+        results.append(good)
+    return results, (min(highs) if highs else 0.0)
+
+
+def mc_delay(t, ck, pout, mc, vdd):
+    """Longest time from a prescaler sampling edge to the next mc crossing, and its pout part.
+
+    The prescaler reads mc on the input edge that raises pout, and next reads it
+    three or four input periods later."""
+    ck_rises = crossings(t, ck, vdd / 2, "rise", 0.3 * vdd)
+    pout_rises = crossings(t, pout, vdd / 2, "rise", 0.3 * vdd)
+    mc_edges = np.sort(np.concatenate([crossings(t, mc, vdd / 2, "rise", 0.3 * vdd),
+                                       crossings(t, mc, vdd / 2, "fall", 0.3 * vdd)]))
+    mc_edges = mc_edges[mc_edges > pout_rises[0]]
+    if not mc_edges.size:
+        raise MeasureError("mc never switched")
+    launch = pout_rises[np.searchsorted(pout_rises, mc_edges) - 1]
+    sample = ck_rises[np.searchsorted(ck_rises, launch) - 1]
+    return float(np.max(mc_edges - sample)), float(np.max(mc_edges - launch))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--frequencies", default=None, help="comma-separated GHz, for a quick look")
+    args = parser.parse_args()
+    entry, header, netlist, folder = sim.context("divider", args.corner)
+    vdd = entry["vdd"]
+    frequencies = FREQUENCIES_GHZ if args.frequencies is None else [float(f) for f in args.frequencies.split(",")]
+    pfd = ".subckt pfd " in Path(netlist).read_text().lower()
+    if not pfd:
+        print("# spice/pfd.sp not found, dout loaded by a 2-fin inverter")
+
+    total, high_min, power, mc_slack, reset_faults = 0, np.inf, None, np.inf, 0
+    for ghz in frequencies:
+        frequency = ghz * 1e9
+        period = 1 / frequency
+        starts, stop = schedule(period)
+        name = f"f{ghz:g}".replace(".", "p")
+        deck = folder / f"{name}.sp"
+        waves = folder / f"{name}.txt"
+        began = time.time()
+        for steps in STEPS_PER_PERIOD:
+            deck.write_text(deck_text(header, netlist, entry, frequency, starts, stop, waves.name, pfd, steps))
+            try:
+                sim.ngspice(deck, folder)
+                break
+            except sim.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or steps == STEPS_PER_PERIOD[-1]:
+                    raise
+                print(f"# {ghz:g} GHz: Newton failed at a maximum step of T/{steps}, run again finer")
+        data = read_waves(waves, SIGNALS)
+        t = data["time"]
+        results, high = judge(t, data["v(dout)"], vdd, period, starts, stop)
+        from_sample, from_pout = mc_delay(t, data["v(ck)"], data["v(xdut.pout)"], data["v(xdut.mc)"], vdd)
+        mc_slack = min(mc_slack, 3 * period - from_sample)
+
+        # reset holds dout low and mc low, with the prescaler running
+        held = (t > 0.5 * RELEASE) & (t < RELEASE)
+        reset_faults += int(np.any(data["v(dout)"][held] > 0.2 * vdd) or np.any(data["v(xdut.mc)"][held] > 0.2 * vdd))
+        total += sum(results)
+        high_min = min(high_min, high)
+        missed = [r for r, ok in zip(RATIOS, results) if not ok]
+        print(f"# {ghz:g} GHz: {sum(results)} of {len(RATIOS)} ratios"
+              + (f", missed {missed}" if missed else "")
+              + f", mc {from_pout * 1e12:.0f} ps after pout, {from_sample * 1e12:.0f} ps after the"
+              f" sampling edge, {time.time() - began:.0f} s")
+        if ghz == max(frequencies):
+            window = t > starts[1]
+            current = -data["i(vdiv)"][window]
+            power = np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
+
+    print(f"ratios_ok = {total}")
+    print(f"dout_high_min_periods = {high_min:.2f}")
+    print(f"mc_slack_ps = {mc_slack * 1e12:.1f}")
+    print(f"reset_faults = {reset_faults}")
+    print(f"power_mw = {power:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, MeasureError, WaveError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,91 @@
+Run time
+========
+
+Cost of a step
+--------------
+
+Every whole-transistor run of the project is sized from the cost of one transient
+step, which we measure on a kit-sized circuit. The circuit is a 51-stage inverter
+ring (nmos_rvt and pmos_rvt, 2 fins, l = 20n, 0.15 fF of wire on every node), so
+it holds 102 BSIM-CMG devices, about a quarter of the whole loop. It runs for 2 ns
+of simulated time with trap integration, once with a maximum step of 1 ps and once
+with 4 ps, in ngspice 45 on one thread at tt. The counts come from ngspice's own
+``rusage all`` and the CPU time is the transient analysis time it reports.
+
+The table was made by ``make step-cost`` (``python3 -m mbatspc.step_cost``) on
+2026-12-21. Each case was run twice because the machine is shared with other jobs.
+A second invocation a minute later gave 2.73 and 2.76 s at 1 ps and 0.99 and 0.93 s
+at 4 ps, so the figures move by about 5 % with the load on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Run
+     - Timepoints
+     - Iterations
+     - CPU (s)
+     - Per device-step (µs)
+     - Per device-iteration (µs)
+     - Ring period (ps)
+   * - 1 ps
+     - 1
+     - 2008
+     - 6563
+     - 2.65
+     - 12.9
+     - 3.95
+     - 457.5
+   * - 1 ps
+     - 2
+     - 2008
+     - 6563
+     - 2.50
+     - 12.2
+     - 3.73
+     - 457.5
+   * - 4 ps
+     - 1
+     - 508
+     - 2484
+     - 1.04
+     - 20.1
+     - 4.11
+     - 477.2
+   * - 4 ps
+     - 2
+     - 508
+     - 2484
+     - 1.00
+     - 19.2
+     - 3.93
+     - 477.2
+
+The simulator takes exactly the maximum step it is given (a mean step of 0.996 ps
+and 3.94 ps, with no rejected points), because some edge of the ring is always in
+flight. One device-iteration costs about 4 µs of CPU, and more than 90 % of that is
+the evaluation of the device model. A 4 ps step needs 4.9 Newton iterations a step
+against 3.3 at 1 ps, so it saves a factor of 2.5 rather than 4, and it lengthens the
+ring period by 4.3 %. That is too coarse for anything that measures frequency or phase.
+
+For the whole transistor loop of about 400 devices this gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - CPU per µs simulated
+     - Loop bench (0.5 µs)
+     - Agreement run (0.26 µs)
+   * - 1 ps
+     - 4900 to 5400 s
+     - 41 to 45 min
+     - 21 to 23 min
+   * - 4 ps
+     - 1800 to 2050 s
+     - 15 to 17 min
+     - 8 to 9 min
+
+A loop bench at a 1 ps step therefore exceeds 30 minutes a corner on its own, and
+each whole-transistor job must be planned with about 5000 s of CPU per simulated
+microsecond.

@@ -1,0 +1,1 @@
+"""mbatspc design scripts: corners, simulation runs, measurements, tables and plots."""

@@ -1,0 +1,132 @@
+"""Corner headers and ngspice runs, the same whether signoff or make starts them."""
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mbatspc.limits.toml"
+LEAVES = ["bias", "pfd", "cp", "lpf", "vco", "outbuf", "prescaler34", "counter"]
+PARENTS = ["divider", "mbatspc"]
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def corner(name=None):
+    """The corner in force: signoff's environment first, else the named one (tt by default)."""
+    name = name or os.environ.get("SIGNOFF_CORNER") or "tt"
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}; have {sorted(table)}")
+    entry = dict(table[name])
+    params = dict(entry.get("params", {}))
+    # signoff may run a corner with changed parameters (wire = 2 for the layout step)
+    for key in list(params):
+        value = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if value not in (None, ""):
+            params[key] = float(value)
+    if os.environ.get("SIGNOFF_VDD"):
+        entry["vdd"] = float(os.environ["SIGNOFF_VDD"])
+    if os.environ.get("SIGNOFF_TEMP"):
+        entry["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    entry["params"] = params
+    return entry
+
+
+def header_text(entry):
+    lines = [f"* {entry['name']}",
+             f".include {MODELS / ('7nm_' + entry['process'].upper() + '.pm')}",
+             f".temp {entry['temp']}",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_text():
+    return f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {OSDI}\n"
+
+
+def workdir(name, corner_name):
+    """signoff's run folder when it runs us, else build/run/NAME/CORNER."""
+    if os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        path = ROOT / "build" / "run" / name / corner_name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def context(name, corner_name=None):
+    """Header, netlist and run folder for a command bench.
+
+    Under signoff the header and cells are signoff's own; elsewhere we write
+    the same from the corner table and the leaf files in spice/."""
+    entry = corner(corner_name)
+    folder = workdir(name, entry["name"])
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        header = folder / "header.spice"
+        header.write_text(header_text(entry))
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join((ROOT / "spice" / f"{leaf}.sp").read_text() + "\n"
+                                   for leaf in LEAVES if (ROOT / "spice" / f"{leaf}.sp").exists()))
+        init = folder / "spiceinit"
+        init.mkdir(exist_ok=True)
+        (init / ".spiceinit").write_text(spiceinit_text())
+    return entry, header, netlist, folder
+
+
+def ngspice(deck, folder, timeout=None):
+    """Run one deck in batch mode, one thread. An aborted run fails even when ngspice exits 0."""
+    folder = Path(folder)
+    env = dict(os.environ)
+    if not env.get("SIGNOFF_DIR"):
+        env["SPICE_USERINIT_DIR"] = str(folder / "spiceinit")
+        if not (folder / "spiceinit" / ".spiceinit").exists():
+            (folder / "spiceinit").mkdir(exist_ok=True)
+            (folder / "spiceinit" / ".spiceinit").write_text(spiceinit_text())
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.startswith(("Error", "ERROR")) or "aborted" in line.lower()
+           or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{deck}: ngspice exit {result.returncode}; {bad[:3]}; see {log}")
+    return text
+
+
+def run_deck(deck, corner_name=None, name=None):
+    """Run a plain bench deck standalone with the corner header in front of it."""
+    deck = Path(deck).resolve()
+    entry = corner(corner_name)
+    folder = workdir(name or deck.stem, entry["name"])
+    (folder / "spiceinit").mkdir(exist_ok=True)
+    (folder / "spiceinit" / ".spiceinit").write_text(spiceinit_text())
+    run = folder / "run.sp"
+    run.write_text(f"* {deck.stem} at {entry['name']}\n" + header_text(entry) + f".include {deck}\n.end\n")
+    return ngspice(run, folder)
+
+
+if __name__ == "__main__":
+    import argparse
+
+    parser = argparse.ArgumentParser(description="run a bench deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    print(run_deck(args.deck, args.corner))
