@@ -11,8 +11,9 @@ from .waves import read_waves
 VMIN, VMID, VMAX = 0.20, 0.35, 0.50
 WINDOW = (0.20, 0.275, 0.35, 0.425, 0.50)
 BANDS = range(16)
-STEP = 2e-12            # fixed by the kit: edges need about 2 ps, and 3 ps fails to converge at ff
-START = 1.1e-9          # bias and ring start after en rises at 50 ps
+STEP = 2e-12            # larger steps stop converging on the loads' fast edges at ff
+START = 0.3e-9          # bias start after en rises at 50 ps, then START_CYCLES periods
+START_CYCLES = 3
 SETTLE = 0.6e-9         # after each vctrl step, about five bias time constants
 CYCLES = 4
 
@@ -45,7 +46,7 @@ def schedule(vctrls, floor, cycles=CYCLES, settle=SETTLE):
     windows, t = [], 0.0
     for k, vctrl in enumerate(vctrls):
         expected = floor * (1 + GAIN_PER_VOLT * max(0.0, vctrl - VMIN))
-        begin = t + (START if k == 0 else settle)
+        begin = t + (START + START_CYCLES / floor if k == 0 else settle)
         windows.append((begin, begin + cycles / expected))
         t = windows[-1][1]
     return windows

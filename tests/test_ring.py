@@ -125,7 +125,7 @@ def test_crossing_and_its_checks():
 
 def test_windows_hold_their_cycles():
     windows = ring.schedule(WINDOW, floor=1e9, cycles=5)
-    assert windows[0][0] == pytest.approx(ring.START)
+    assert windows[0][0] == pytest.approx(ring.START + ring.START_CYCLES / 1e9)
     for (begin, end), v in zip(windows, WINDOW):
         expected = 1e9 * (1 + ring.GAIN_PER_VOLT * (v - 0.2))
         assert (end - begin) * expected == pytest.approx(5)
