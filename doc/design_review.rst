@@ -136,11 +136,14 @@ Second review
        dropped edges.
      - Serious
      - Division must be correct up to the fastest frequency the search can
-       try. The prescaler bench reports the true highest input it divides, and
-       the band search must step upward one band at a time from band 8 where
-       that limit is not met.
-     - The prescaler bench's ``fmax_ghz``. The band search and its case are
-       not built yet.
+       try. The prescaler bench sweeps past 5.5 GHz and reports the true
+       highest input it divides (19.3, 13.9 and 26.6 GHz at tt, ss and ff in
+       the prescaler bench runs outside CI), far above the 6.85 GHz that band 15
+       reaches at tt (osc bench). The band search must still step upward one band at a time
+       from band 8 wherever that margin is not shown.
+     - The prescaler bench's ``fmax_ghz`` at every corner. The crossing of
+       slow transistors with low passives, the band search and its case are
+       not built or run yet.
    * - S3
      - Taking e(k) as the divided edge's shift alone follows the reference
        step, so the residual comparison is diluted about tenfold.

@@ -89,3 +89,37 @@ For the whole transistor loop of about 400 devices this gives:
 A loop bench at a 1 ps step therefore exceeds 30 minutes a corner on its own, and
 each whole-transistor job must be planned with about 5000 s of CPU per simulated
 microsecond.
+
+Whole-loop runs
+---------------
+
+The real analog top is larger than the estimate above. The ring alone holds 283
+devices, 120 of them the band switches, and the whole top with its bench drivers
+costs about 3.4 ms per Newton iteration. An open-loop run of 28 ns at tt took
+297 s of analysis (28,095 time points, 3.0 iterations each), which is about
+10,600 s of CPU per simulated microsecond, twice the figure for 400 devices.
+
+We sized the loop bench from that. Its operating point is computed with vctrl
+and C1 held by ``.ic``, so the bias needs no start-up time, and the ring's
+frequency is steady 6 ns after the start. Two open-loop runs of 20 ns read the
+ring at the preset and 4 mV above it, side by side, and the lock run then
+covers 8 ns of start, one divided cycle and 50 reference cycles after the phase
+step, about 0.22 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Wall time
+   * - Open-loop trial at band 3 (28 ns, tt)
+     - 28 ns
+     - 297 s
+   * - Loop trial with 35 cycles after the step (tt)
+     - 0.16 µs
+     - 1862 s in all, 1660 s of it the lock run
+   * - Swap stage 4, transistor divider in the behavioural loop (tt)
+     - 0.19 µs
+     - about 7 min
+
+CI_TIMES

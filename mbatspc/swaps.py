@@ -1,9 +1,8 @@
 """Behavioural loop at N = 14, then one block at a time on transistors.
 
 Stages 0 to 4 keep a behavioural ring (XSPICE d_osc with Kvco/N = 1.7e8 Hz/V
-about vmid). Stage 5 puts the transistor ring in without the output buffer,
-and stage 6 is the whole transistor top, both through the loop bench's own
-preset and phase-step procedure."""
+about vmid). The ring and the output buffer go in last, together, as the whole
+transistor top of benches/loop.py."""
 
 import argparse
 import sys
@@ -17,7 +16,7 @@ FREF = 250e6
 KVCO = 1.7e8 * RATIO
 VMID = 0.35
 PHASE_STEP = 100e-12
-STAGES = ["behavioural", "filter", "pump and bias", "pfd", "divider", "ring", "buffer"]
+STAGES = ["behavioural", "filter", "pump and bias", "pfd", "divider"]
 
 
 def behavioural_deck(stage, name, folder, header, netlist, tstop, ref_delay, pfd_on):

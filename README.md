@@ -37,7 +37,28 @@ The control logic, the behavioural model and the noise budget are not built yet.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one CI run (`.ci/run` on a clean clone of commit 83c8648, 2026-12-22, `signoff run signoff/mbatspc.toml`), on schematic netlists with estimated wire loads. The limits are the specification's. Rows whose bench is not built are unmet and listed in `signoff/pending`.
+
+| Row | Figure | Limit | tt | ss | ff | State |
+|---|---|---|---|---|---|---|
+| fout_low | osc.fmin_ghz | ≤ 2.5 GHz | 1.535 | 1.042 | 2.316 | met |
+| fout_high | osc.fmax_ghz | ≥ 4.5 GHz | 6.847 | 5.447 | 8.292 | met |
+| band_overlap | osc.overlap_min_pct | ≥ 15 % | 55.5 | 42.2 | 68.8 | met |
+| prescaler_fmax | prescaler.fmax_ghz | ≥ 5.5 GHz | 19.25 | 13.94 | 26.56 | met |
+| prescaler_fmin | prescaler.fmin_ghz | ≤ 2.0 GHz | 0.5 (lowest swept) | 0.5 | 0.5 | met |
+| divide_ratios | divider.ratios_ok | ≥ 115 | 115 | 115 | 115 | met |
+| lock_typical | loop.lock_error_ps | ≤ 20 ps | LOOP_TT | | | LOOP_STATE |
+| power | power.total_mw | ≤ 20 mW | 2.28 at 4.524 GHz | | | met |
+| lock_settle, lock_count, lock_sign | lockc | | | | | unmet: bench not built |
+| bandwidth, peaking, lock_time, jitter, ref_spur, monitor rows | model | | | | | unmet: model not built |
+| model_peak, model_residual | agree | | | | | unmet: bench not built |
+| logic and flow rows | logic, flow | | | | | unmet: control logic not built |
+
+Other figures of the same run: the ring tunes at least 19.4 % per band at tt (16.5 % at ss, 21.4 % at ff), its Kvco near 4.5 GHz is 3.63 GHz/V at tt, and it draws 2.10 mW there. The oscillator's phase noise, the loop's jitter and the reference spur have not been estimated yet, and no mismatch or crossing run has been made.
+
+![Ring tuning at tt](doc/plots/tuning_tt.png)
+
+![Lock transient at tt](doc/plots/lock_tt.png)
 
 ## Getting started
 
