@@ -81,4 +81,16 @@ Phase error is the time of a divided rising edge at the detector's ``div``
 pin less that of its reference edge at the ``ref`` pin, both at vdd/2
 (``mbatspc.measure``), so it is positive when the divided clock lags.
 
-LOOP_RESULTS
+In the CI run of commit 83c8648 (2026-12-22) the bench chose band 4, preset
+vctrl and C1 at 0.3490 V (the ring read 2.5144 GHz open loop at the first
+guess from the ring bench), started with a phase error of 100.7 ps and ended with
+``lock_error_ps`` = 10.82 against the 20 ps limit. The error crosses zero about
+17 cycles after the step, reaches -15.9 ps near cycle 30 and then decays
+slowly (-8.3 ps at cycle 50), which is the tail of the filter zero with a
+preset a fraction of a millivolt from the closed-loop vctrl. The plot in
+``doc/plots/lock_tt.png`` was made from that run's ``lock.csv`` by
+``python3 -m mbatspc.plot_lock``.
+
+An earlier trial of the same bench with 35 cycles after the step read 16.8 ps
+over its last ten cycles, at the bottom of that tail, so the run was
+lengthened to 50 cycles.

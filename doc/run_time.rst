@@ -122,4 +122,10 @@ step, about 0.22 µs.
      - 0.19 µs
      - about 7 min
 
-CI_TIMES
+The whole CI run (``.ci/run`` on a clean clone of commit 83c8648, 2026-12-22,
+8 cores) took 3304 s of wall time. ``signoff run`` runs the bench and corner
+jobs side by side, and the loop bench sets the length: 3221 s in all, of which
+2678 s was the lock run (0.22 µs simulated), with the ring bench's band choice
+and the two open-loop runs before it. The osc bench took 593 to 759 s a corner
+and the divider bench about 16 minutes at tt. The run is over the 30 minute
+aim and well inside the 120 minute limit.

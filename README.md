@@ -47,14 +47,14 @@ Every figure below is from one CI run (`.ci/run` on a clean clone of commit 83c8
 | prescaler_fmax | prescaler.fmax_ghz | ≥ 5.5 GHz | 19.25 | 13.94 | 26.56 | met |
 | prescaler_fmin | prescaler.fmin_ghz | ≤ 2.0 GHz | 0.5 (lowest swept) | 0.5 | 0.5 | met |
 | divide_ratios | divider.ratios_ok | ≥ 115 | 115 | 115 | 115 | met |
-| lock_typical | loop.lock_error_ps | ≤ 20 ps | LOOP_TT | | | LOOP_STATE |
+| lock_typical | loop.lock_error_ps | ≤ 20 ps | 10.82 | | | met |
 | power | power.total_mw | ≤ 20 mW | 2.28 at 4.524 GHz | | | met |
 | lock_settle, lock_count, lock_sign | lockc | | | | | unmet: bench not built |
 | bandwidth, peaking, lock_time, jitter, ref_spur, monitor rows | model | | | | | unmet: model not built |
 | model_peak, model_residual | agree | | | | | unmet: bench not built |
 | logic and flow rows | logic, flow | | | | | unmet: control logic not built |
 
-Other figures of the same run: the ring tunes at least 19.4 % per band at tt (16.5 % at ss, 21.4 % at ff), its Kvco near 4.5 GHz is 3.63 GHz/V at tt, and it draws 2.10 mW there. The oscillator's phase noise, the loop's jitter and the reference spur have not been estimated yet, and no mismatch or crossing run has been made.
+The loop ran at N = 10 in band 4 with vctrl preset at 0.3490 V, a first phase error of 100.7 ps and 50 reference cycles after it (`doc/loop.rst`). Other figures of the same run: the ring tunes at least 19.4 % per band at tt (16.5 % at ss, 21.4 % at ff), its Kvco near 4.5 GHz is 3.63 GHz/V at tt, and it draws 2.10 mW there. The oscillator's phase noise, the loop's jitter and the reference spur have not been estimated yet, and no mismatch or crossing run has been made.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 
