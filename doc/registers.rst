@@ -1,0 +1,393 @@
+Control logic and registers
+===========================
+
+The controller ``mbatspc_ctrl`` (``rtl/``) brings the loop up from reset and
+watches it afterwards. It runs on the 250 MHz reference, except for the
+monitor's edge counter and the watchdog, which run on ``div_out``. Every
+crossing between the two clocks goes through a Gray code and a two-flop
+synchroniser, and no combinational path crosses.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 8 72
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``ref_clk``
+     - in
+     - 1
+     - 250 MHz reference
+   * - ``div_out``
+     - in
+     - 1
+     - divided clock from the analog top
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low. Its release alone raises ``en`` and ``div_rst_n``
+   * - ``addr``
+     - in
+     - 4
+     - register address, synchronous to ``ref_clk``
+   * - ``wdata``
+     - in
+     - 8
+     - write data
+   * - ``write``
+     - in
+     - 1
+     - write strobe, one reference cycle
+   * - ``rdata``
+     - out
+     - 8
+     - registered read data of ``addr``, valid one cycle after ``addr`` is set
+   * - ``en``
+     - out
+     - 1
+     - bias, ring and divider enable (``rst_n`` and CONTROL bit 0)
+   * - ``div_rst_n``
+     - out
+     - 1
+     - divider counters' reset, low for two cycles while a new N is loaded
+   * - ``pfd_en``
+     - out
+     - 1
+     - detector enable, high only while the loop is released and the reference is present
+   * - ``cal``, ``calb``
+     - out
+     - 1, 1
+     - calibration: R-C1 branch open and C1 held at vmid
+   * - ``pre_lo``, ``pre_mid``, ``pre_hi``
+     - out
+     - 1 each
+     - preset switches tying vctrl to vlo, vmid or vhi. At most one is high
+   * - ``band``
+     - out
+     - 4
+     - ring band, 15 fastest
+   * - ``icp``
+     - out
+     - 4
+     - pump trim, Icp = (10 + code) µA
+   * - ``p``, ``s``
+     - out
+     - 4, 2
+     - divider loads, N = 3P + S
+   * - ``lock``
+     - out
+     - 1
+     - lock flag
+   * - ``cal_fail``
+     - out
+     - 1
+     - calibration failed
+   * - ``ref_lost``
+     - out
+     - 1
+     - reference watchdog flag, straight from the ``div_out`` domain
+   * - ``mon_flag``
+     - out
+     - 1
+     - monitor flag, last window 4 or more counts off 256
+
+Registers
+---------
+
+A write takes effect on the reference edge that samples ``write`` high. Reads
+are registered, so ``rdata`` shows the register addressed in the previous
+cycle. Unused addresses read 0 and ignore writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 10 10 56
+
+   * - Addr
+     - Name
+     - Bits
+     - Reset
+     - Access and meaning
+   * - 0x0
+     - RATIO
+     - [4:0]
+     - 10
+     - R/W. Pending N. A write of 9 to 31 is accepted, and one outside (with any
+       of bits 7:5 set, or below 9) is refused: N keeps its value, nothing
+       restarts, and STATUS bit 4 is set until the next accepted write
+   * - 0x1
+     - CONTROL
+     - [2:0], [3]
+     - 0x1
+     - R/W. Bit 0 ``en``, bit 1 manual band, bit 2 manual trim. Writing 1 to
+       bit 3 restarts the sequence at the band search (reads 0)
+   * - 0x2
+     - BAND_MANUAL
+     - [3:0]
+     - 8
+     - R/W. Band used while CONTROL bit 1 is set; the band search is skipped
+   * - 0x3
+     - CODE_MANUAL
+     - [3:0]
+     - 5
+     - R/W. Pump code used while CONTROL bit 2 is set; the gain is still measured
+   * - 0x4
+     - STATUS
+     - [5:0]
+     - 0
+     - R. Bit 0 ``lock``, 1 ``cal_fail``, 2 ``ref_lost`` (synchronised), 3
+       ``mon_flag``, 4 ratio refused, 5 ``div_out`` stopped (no edge for 64
+       reference cycles)
+   * - 0x5
+     - STATE
+     - [3:0]
+     - 0
+     - R. Sequencer state: 0 bias wait, 1 load N, 2 band search, 3 gain
+       measurement, 4 return to vmid, 5 released, 6 waiting for the reference
+   * - 0x6
+     - SETTING
+     - [7:0]
+     - 0x58
+     - R. Band in use (bits 3:0) and pump code in use (bits 7:4)
+   * - 0x7
+     - COUNT_LOW
+     - [7:0]
+     - 0
+     - R. Monitor count bits 7:0. Reading it latches bit 8 from the same sample
+   * - 0x8
+     - COUNT_HIGH
+     - [0]
+     - 0
+     - R. Monitor count bit 8 from the latch
+   * - 0x9
+     - GAIN_LOW
+     - [7:0]
+     - 0
+     - R. Gain count D bits 7:0
+   * - 0xA
+     - GAIN_HIGH
+     - [7:0]
+     - 0
+     - R. D bits 11:8, sign-extended (D is a 12-bit two's complement value)
+   * - 0xB
+     - RATIO_ACTIVE
+     - [4:0]
+     - 10
+     - R. N in use by the divider
+
+A locked monitor count of 256 is 0x100, so it reads 0x00 at COUNT_LOW and 0x01
+at COUNT_HIGH. Software reads COUNT_LOW first. Both bytes then come from one
+sample, so a window that ends between the two reads cannot give 511 or 0.
+
+Start-up sequence
+-----------------
+
+Reset release raises ``en`` and ``div_rst_n`` with no reference edge needed, so
+the bias, the ring and the divider start at once, and a reference that is
+missing from power-up is flagged by the watchdog. The reference-domain logic
+leaves reset on the second reference edge. From then on the sequencer counts
+reference cycles as below (the figures are for a search that does not need its
+fifth step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - Step
+     - Cycles
+     - Ends at
+     - What is driven
+   * - Bias wait
+     - 375
+     - 1.5 µs
+     - ``cal`` high, vctrl and C1 at vmid, ``pfd_en`` low
+   * - Load N
+     - 2
+     - 1.5 µs
+     - ``div_rst_n`` low while the pending N is copied to ``p`` and ``s``
+   * - Band search
+     - 4 × (8 + 64)
+     - 2.7 µs
+     - vmid, trial bands from 8 down the binary tree
+   * - Gain measurement and trim
+     - 8 + 512 + 8 + 512 + 17
+     - 6.9 µs
+     - ``pre_lo`` then ``pre_hi``, then the code is chosen
+   * - Return to vmid
+     - 8
+     - 6.9 µs
+     - ``pre_mid``
+   * - Release
+     - 0
+     - 6.9 µs
+     - ``cal`` low, presets off, ``pfd_en`` high, lock windows start
+   * - Lock
+     - 5 × 256
+     - 12.1 µs
+     - ``lock`` high after five clean windows
+
+A write of RATIO during the bias wait only changes the N that the load step
+will take, and the bias wait runs on. A write of RATIO, or a restart, after
+the bias wait goes back to the load step at once, and so does a loss of lock.
+
+Band search
+^^^^^^^^^^^
+
+The search is a 4-step successive approximation at vmid. Each step sets the
+next bit of the trial band, waits 8 cycles and counts divided edges over 64.
+A count at or below 64 keeps the bit. After four steps the last trial that kept
+its bit and the last one that cleared it are the bands just below and just
+above the target, and the band whose count is nearer 64 is chosen. A tie goes
+to the faster band, because the ring's tuning flattens near the top of the
+window, so the slower band would lock where it has the least reach. When every
+bit cleared, band 0 was never tried, and a fifth step measures it.
+
+The search counts every band that it can present, so the divider must divide
+all of them. It does so at every corner: the prescaler bench reaches well past
+the fastest band (9.4 GHz at ss with doubled wire loads), and the divider bench
+runs down to the slowest input the search can present (band 0 at 0.20 V). That
+is the basis on which the search trusts every count, and the logic holds no
+band limit of its own.
+
+Gain measurement and trim
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With C1 held at vmid, vctrl is preset to vlo and then to vhi, and divided edges
+are counted over 512 cycles at each after 8 cycles of settling. The counts have
+11 bits of their own because near the top of a band they pass 512 (540 at
+N = 18 in the nominal plan). The gain count is D = count(vhi) - count(vlo), and
+the code is the one that brings (10 + code) D nearest 1044. A tie goes to the
+lower code. At nominal Kvco/N (1.7e8 Hz/V) D is 69.6 and the code is 5.
+
+``cal_fail`` is raised when D is not positive, or when the target count of 512
+lies outside the band's reach, which is the two counts extrapolated by D/4 to
+0.20 and 0.50 V. The extrapolation takes vlo and vhi at their nominal 0.25 and
+0.45 V. The loop is released even then, so that a marginal case may still lock.
+``cal_fail`` is also raised when lock has not come 2000 cycles (8 µs) after
+release. It is cleared when the next sequence starts at the load step.
+
+Lock detector
+^^^^^^^^^^^^^
+
+Windows of 256 reference cycles start at release, and each reads the divided
+edges counted in it. Lock is declared after five consecutive windows within 1
+of 256 whose errors also add up to within 1. In lock, a window 2 or more off,
+or a running sum of the window errors that reaches 2 in magnitude, drops lock
+and sends the sequencer back to the band search. The running sum is cleared
+only when lock is declared. A loop that slips one cycle in 333 reads 255 or 256
+in every window, and only the sum catches it.
+
+Monitor
+^^^^^^^
+
+A 12-bit Gray counter of divided edges runs on ``div_out`` and is synchronised
+and decoded in the reference domain. The band search, the gain measurement and
+the lock detector all take differences of this one count at their own window
+edges. The monitor publishes its own difference over free-running 256-cycle
+windows, saturated at 511, in COUNT_LOW and COUNT_HIGH. It is armed by the
+first lock of a sequence, and from then on ``mon_flag`` shows whether the last
+window was 4 or more counts off 256. A write of N, a restart or a lost reference
+disarms it. During calibration the divided clock is far from the reference on
+purpose, so the flag is held low until lock.
+
+Watchdog
+^^^^^^^^
+
+A 3-bit Gray count of reference edges is synchronised into ``div_out``. If it
+does not change for 32 divided cycles, ``ref_lost`` is set. A count is used
+rather than a reference level because a ``div_out`` locked to the reference
+samples a level at the same phase on every edge and would see no change. The
+flag clears after four changes have been seen again, which keeps it high long
+enough for the reference domain to notice.
+
+``ref_lost`` acts on the analog controls directly. It forces ``pfd_en`` low,
+``pre_mid`` high and the other presets low, whatever the sequencer's state,
+because with the reference gone the sequencer's clock has stopped. When the
+reference returns, the sequencer sees the synchronised flag, waits for it to
+fall, and starts again at the load step (or at the bias wait if reset released
+less than a bias wait earlier).
+
+The watchdog is clocked by ``div_out``, so a divided clock that stops would
+freeze the flag in whatever state it had. The reference domain therefore
+watches the decoded edge count, and when no divided edge has come for 64
+reference cycles it holds the watchdog in reset, which clears ``ref_lost``.
+STATUS bit 5 shows this state. When the reference and ``div_out`` are both
+missing nothing can be clocked, and the flag keeps its last value.
+
+The 3-bit count has a blind spot when ``div_out`` runs at exactly an eighth of
+the reference (31.25 MHz), because the count then reads the same on every
+divided edge. Locked, ``div_out`` equals the reference. During the band search
+it would need N of 28 or more and a band near 0.97 GHz, which lies outside the
+ratios of 10 to 18 that the product uses.
+
+Verification
+------------
+
+The logic bench (``benches/logic.py``) runs each case from reset and checks
+itself. Cases that need the loop run on the behavioural model, with this RTL
+inside ngspice through d_cosim and Icarus. Cases that need ``div_out`` at a set
+phase, the register port, or only the calibration decisions run in Icarus on a
+behavioural plant (``tests/rtl/plant.sv``). Each case uses a band plan written
+for it rather than a fitted ring, so the bench has no corner. The nominal plan
+has 16 bands 8.5 % apart, each tuning 20 % of its centre over 0.20 to 0.50 V
+with an S-shaped curve.
+
+The figures below are from one run of the bench under ``signoff sim`` on
+2026-12-22, with two workers, which took 819 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Case
+     - Run on
+     - Result
+   * - Lock at N = 10, 14 and 18
+     - model
+     - Lock 12.07 µs after reset release at N = 10 and 14, with 0.1 ps of
+       phase error when the flag rose. The trim's counts pass 512 in each
+       (546, 541 and 537 at vhi). The N = 18 run locked at 12.09 µs but is
+       failed, because ngspice printed d_cosim time-reversal errors
+   * - No band reaches N = 18
+     - model
+     - ``cal_fail`` at 6.93 µs with no lock, failed for the same d_cosim errors
+   * - Target at 0.47 V in band 15, and at 0.23 V in band 0
+     - plant
+     - Lock with no ``cal_fail``
+   * - Trim at its ends (D = 115 and 36)
+     - plant
+     - Codes 0 and 15
+   * - ``div_out`` locked at four phase offsets, and at half the reference
+     - plant
+     - No ``ref_lost``
+   * - Reference stopped high, and stopped low
+     - plant
+     - ``ref_lost`` after 140 and 138 ns, ``pfd_en`` low, ``pre_mid`` high
+   * - ``div_out`` stopped while ``ref_lost`` is set
+     - plant
+     - Flag cleared
+   * - Reference lost in lock and returned
+     - model
+     - ``ref_lost`` after 150 ns, lock again 10.6 µs after the return
+   * - No reference from reset
+     - model
+     - ``ref_lost`` 0.09 µs after ``div_out`` starts
+   * - N written in lock (10, then 14)
+     - model
+     - Lock drops at once and returns 10.6 µs after the write
+   * - Ratios 0, 8, 32, 41 and 255 written
+     - plant
+     - Refused, N and the sequence unchanged
+   * - Monitor count read across window updates
+     - plant
+     - 40 reads of a count moving between 255 and 256, none torn
+   * - Slow slip (band top 0.3 % short after a 0.5 % reference step)
+     - model
+     - Lock drops 3.2 µs after the step
+
+The Icarus reset test (``tests/rtl/reset_tb.sv``) found no unknown output.
+``tests/rtl/run_checks.sh`` runs Verilator lint with ``-Wall`` (clean), Yosys
+synthesis (2287 cells) and the reset test, and fails on any error.

@@ -1,0 +1,136 @@
+`timescale 1ns/1ps
+
+// Control logic of mbatspc on ref_clk, with the monitor's edge counter and the
+// watchdog on div_out. Reset release raises en at once, so the ring and divider
+// run with no reference, and a lost reference acts on pfd_en and the presets
+// directly rather than through the sequencer, whose clock has stopped.
+module mbatspc_ctrl (
+    input  logic       ref_clk,
+    input  logic       div_out,
+    input  logic       rst_n,
+    input  logic [3:0] addr,
+    input  logic [7:0] wdata,
+    input  logic       write,
+    output logic [7:0] rdata,
+    output logic       en,
+    output logic       div_rst_n,
+    output logic       pfd_en,
+    output logic       cal,
+    output logic       calb,
+    output logic       pre_lo,
+    output logic       pre_mid,
+    output logic       pre_hi,
+    output logic [3:0] band,
+    output logic [3:0] icp,
+    output logic [3:0] p,
+    output logic [1:0] s,
+    output logic       lock,
+    output logic       cal_fail,
+    output logic       ref_lost,
+    output logic       mon_flag
+);
+
+    localparam int WIDTH = 12;
+
+    // resets
+    logic ref_rst_n, div_count_rst_n;
+
+    reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
+    reset_sync div_reset (.clk(div_out), .rst_n(rst_n), .rst_n_sync(div_count_rst_n));
+
+    // registers
+    logic [4:0] ratio_active;
+    logic ratio_written, restart, enable, band_manual, trim_manual;
+    logic [3:0] band_value, code_value, state, search_band, trim_code;
+    logic [8:0] mon_count;
+    logic signed [11:0] gain;
+    logic lock_flag, ref_lost_sync, div_stopped;
+    logic load_ratio, divider_hold, seq_cal, seq_pre_low, seq_pre_mid, seq_pre_high, seq_pfd_enable;
+
+    // The registers leave reset with rst_n itself, so that a write in the first
+    // reference cycle after release is kept. Their flops hold their value unless
+    // write is high, so a release close to a reference edge cannot upset them.
+    regs registers (
+        .clk(ref_clk), .rst_n(rst_n),
+        .addr(addr), .wdata(wdata), .write(write), .rdata(rdata),
+        .load_ratio(load_ratio), .ratio_active(ratio_active), .ratio_written(ratio_written),
+        .restart(restart), .enable(enable), .band_manual(band_manual), .trim_manual(trim_manual),
+        .band_value(band_value), .code_value(code_value),
+        .lock(lock), .cal_fail(cal_fail), .ref_lost(ref_lost_sync), .mon_flag(mon_flag),
+        .div_stopped(div_stopped), .state(state), .band(band), .code(icp),
+        .mon_count(mon_count), .gain(gain)
+    );
+
+    // divided-edge count and monitor
+    logic [WIDTH-1:0] edges;
+    logic arm;
+
+    monitor #(.WIDTH(WIDTH)) frequency_monitor (
+        .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .div_out(div_out), .div_rst_n(div_count_rst_n),
+        .arm(arm), .edges(edges), .count(mon_count), .flag(mon_flag), .stopped(div_stopped)
+    );
+
+    // watchdog
+    watchdog reference_watchdog (
+        .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .div_out(div_out), .rst_n(rst_n),
+        .div_stopped(div_stopped), .ref_lost(ref_lost)
+    );
+
+    synchronizer #(.WIDTH(1)) lost_crossing (
+        .clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_sync)
+    );
+
+    // calibration
+    logic search_start, search_done, trim_start, trim_done, trim_fail, trim_low, trim_high;
+
+    band_search #(.WIDTH(WIDTH)) search (
+        .clk(ref_clk), .rst_n(ref_rst_n), .start(search_start), .edges(edges),
+        .band(search_band), .done(search_done)
+    );
+
+    pump_trim #(.WIDTH(WIDTH)) trim (
+        .clk(ref_clk), .rst_n(ref_rst_n), .start(trim_start), .edges(edges),
+        .tap_low(trim_low), .tap_high(trim_high), .code(trim_code), .gain(gain),
+        .fail(trim_fail), .done(trim_done)
+    );
+
+    // lock detector
+    logic release_pulse, released, lock_lost;
+
+    lock_detect #(.WIDTH(WIDTH)) lock_detector (
+        .clk(ref_clk), .rst_n(ref_rst_n), .start(release_pulse), .enable(released),
+        .edges(edges), .lock(lock_flag), .lost(lock_lost)
+    );
+
+    // sequencer
+
+    sequencer sequence_control (
+        .clk(ref_clk), .rst_n(ref_rst_n),
+        .ratio_written(ratio_written), .restart(restart), .ref_lost(ref_lost_sync),
+        .band_manual(band_manual), .search_done(search_done),
+        .trim_done(trim_done), .trim_fail(trim_fail), .trim_low(trim_low), .trim_high(trim_high),
+        .lock(lock_flag), .lock_lost(lock_lost),
+        .state(state), .load_ratio(load_ratio), .divider_hold(divider_hold),
+        .search_start(search_start), .trim_start(trim_start),
+        .release_pulse(release_pulse), .released(released),
+        .cal(seq_cal), .pre_low(seq_pre_low), .pre_mid(seq_pre_mid), .pre_high(seq_pre_high),
+        .pfd_enable(seq_pfd_enable), .cal_fail(cal_fail), .arm(arm)
+    );
+
+    // analog controls; a lost reference overrides the sequencer
+    assign en = rst_n && enable;
+    assign div_rst_n = rst_n && !divider_hold;
+    assign pfd_en = seq_pfd_enable && !ref_lost;
+    assign pre_lo = seq_pre_low && !ref_lost;
+    assign pre_hi = seq_pre_high && !ref_lost;
+    assign pre_mid = seq_pre_mid || ref_lost;
+    assign cal = seq_cal;
+    assign calb = !seq_cal;
+    assign lock = lock_flag && !ref_lost;
+
+    assign band = band_manual ? band_value : search_band;
+    assign icp = trim_manual ? code_value : trim_code;
+    assign p = 4'(ratio_active / 5'd3);
+    assign s = 2'(ratio_active % 5'd3);
+
+endmodule
