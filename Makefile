@@ -3,9 +3,14 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all loop osc prescaler divider pump pfd outbuf swaps tables step-cost plots test pytest signoff lock clean
+.PHONY: all model-lock loop osc prescaler divider pump pfd bias_noise outbuf model logic rtl-check swaps tables \
+	step-cost plots test pytest signoff lock clean
 
-all: loop
+all: model-lock
+
+# lock from reset on the model at tt: calibration, band search and lock, with its plot
+model-lock:
+	$(PYTHON) benches/model.py --corner $(CORNER) --lock-plot
 
 # typical lock transient on transistors, with its plot
 loop:
@@ -16,8 +21,15 @@ osc:
 	$(PYTHON) benches/osc.py --corner $(CORNER)
 	$(PYTHON) -m mbatspc.plot_tuning build/run/osc/$(CORNER)/tuning.csv doc/plots/tuning_$(CORNER).png
 
-prescaler divider pump pfd:
+prescaler divider pump pfd bias_noise model:
 	$(PYTHON) benches/$@.py --corner $(CORNER)
+
+# control logic: lint, synthesis and the reset test, then the bench around the model
+rtl-check:
+	bash tests/rtl/run_checks.sh
+
+logic:
+	$(PYTHON) benches/logic.py
 
 outbuf:
 	$(PYTHON) -m mbatspc.sim benches/outbuf.sp --corner $(CORNER)
@@ -38,8 +50,8 @@ pytest:
 signoff:
 	signoff run signoff/mbatspc.toml
 
-# the test command of the README: known-answer tests, then the whole sign-off run
-test: pytest signoff
+# the test command of the README: known-answer tests, the logic checks, then the whole sign-off run
+test: pytest rtl-check signoff
 
 # refresh the locked limits from the shared tree (never in CI)
 lock:

@@ -10,14 +10,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mbatspc import sim  # noqa: E402
+from mbatspc import ring, sim  # noqa: E402
 from mbatspc.measure import MeasureError, crossings  # noqa: E402
 from mbatspc.waves import WaveError, read_waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCIES_GHZ = [2.0, 2.875, 3.75, 4.625, 5.5]
 RATIOS = list(range(9, 32))
-EDGE = 15e-12
+# the slowest and fastest inputs that the band search can present
+ENDS = {"low": (0, ring.VMIN), "high": (15, ring.VMAX)}
+EDGE_MAX = 50e-12       # ring node edges, a quarter period at most
+SOURCE_OHMS = 2e3
 BIT_EDGE = 20e-12
 CLOCK_START = 100e-12
 RELEASE = 1.0e-9
@@ -59,6 +62,7 @@ def bit_pwl(index, starts, vdd):
 def deck_text(header, netlist, entry, frequency, starts, stop, waves, pfd, steps):
     vdd = entry["vdd"]
     period = 1 / frequency
+    edge = min(EDGE_MAX, period / 4)
     sources = "\n".join(f"V{name} {name} 0 pwl({bit_pwl(k, starts, vdd)})" for k, name in enumerate(BITS))
     if pfd:
         # dout sees the PFD's div input buffer whatever en is. en is held low
@@ -81,16 +85,17 @@ Np y a vdd vdd pmos_rvt l=20n nfin={{nf}}
 Nn y a vss vss nmos_rvt l=20n nfin={{nf}}
 .ends bench_inv
 
+{ring.output_stage(Path(netlist).read_text())}
 * every node starts at zero under full supply (uic), since the dynamic nodes
 * have no operating point
 Vdiv vddd 0 {{vdd}}
 Vbench vddb 0 {{vdd}}
 
-* ring buffer stand-in: 15 ps pulse, then 1 and 3 fins
-Vck cksrc 0 pulse(0 {{vdd}} {CLOCK_START:.3e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
-xdrv1 cksrc ckb vddb 0 bench_inv nf=1
-xdrv2 ckb ck vddb 0 bench_inv nf=3
-Cw_ckb ckb 0 {{0.15f*wire}}
+* ring node p4 through the stage's source resistance, then the ring's own output stage
+Vck cksrc 0 pulse(0 {{vdd}} {CLOCK_START:.3e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
+Rsrc cksrc p4 {{{SOURCE_OHMS:.0f}*rscale}}
+Cw_p4 p4 0 {{0.15f*wire}}
+xout p4 ck vddb 0 ring_out
 Cw_ck ck 0 {{1f*wire}}
 
 Vrst rst_n 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + BIT_EDGE:.6e} {{vdd}})
@@ -158,20 +163,35 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--frequencies", default=None, help="comma-separated GHz, for a quick look")
+    parser.add_argument("--no-ends", action="store_true", help="leave out the band search's two ends")
+    parser.add_argument("--ends-only", action="store_true", help="run the band search's two ends alone")
     args = parser.parse_args()
     entry, header, netlist, folder = sim.context("divider", args.corner)
     vdd = entry["vdd"]
     frequencies = FREQUENCIES_GHZ if args.frequencies is None else [float(f) for f in args.frequencies.split(",")]
+    if args.ends_only and args.no_ends:
+        raise MeasureError("--ends-only and --no-ends leave nothing to run")
+    if args.ends_only:
+        frequencies = []
     pfd = ".subckt pfd " in Path(netlist).read_text().lower()
     if not pfd:
         print("# spice/pfd.sp not found, dout loaded by a 2-fin inverter")
 
-    total, high_min, power, mc_slack, reset_faults = 0, np.inf, None, np.inf, 0
-    for ghz in frequencies:
+    began_all = time.time()
+
+    # the band search's two ends, from the ring at this corner
+    inputs = [(f"f{ghz:g}".replace(".", "p"), ghz, "grid") for ghz in frequencies]
+    if not args.no_ends:
+        for end, (band, vctrl) in ENDS.items():
+            row = ring.run_band(band, [vctrl], entry["name"], name="divider")[0]
+            inputs.append((f"end_{end}", row["frequency"] / 1e9, end))
+            print(f"# band {band} at {vctrl:.2f} V: {row['frequency'] / 1e9:.4f} GHz")
+
+    total, ends_ok, high_min, power, mc_slack, reset_faults = 0, 0, np.inf, None, np.inf, 0
+    for name, ghz, kind in inputs:
         frequency = ghz * 1e9
         period = 1 / frequency
         starts, stop = schedule(period)
-        name = f"f{ghz:g}".replace(".", "p")
         deck = folder / f"{name}.sp"
         waves = folder / f"{name}.txt"
         began = time.time()
@@ -183,38 +203,49 @@ def main():
             except sim.SimulationError as error:
                 if "timestep too small" not in str(error).lower() or steps == STEPS_PER_PERIOD[-1]:
                     raise
-                print(f"# {ghz:g} GHz: Newton failed at a maximum step of T/{steps}, run again finer")
+                print(f"# {ghz:.4g} GHz: Newton failed at a maximum step of T/{steps}, run again finer")
         data = read_waves(waves, SIGNALS)
         t = data["time"]
         results, high = judge(t, data["v(dout)"], vdd, period, starts, stop)
         from_sample, from_pout = mc_delay(t, data["v(ck)"], data["v(xdut.pout)"], data["v(xdut.mc)"], vdd)
-        mc_slack = min(mc_slack, 3 * period - from_sample)
+        if kind == "grid":
+            mc_slack = min(mc_slack, 3 * period - from_sample)
 
         # reset holds dout low and mc low, with the prescaler running
         held = (t > 0.5 * RELEASE) & (t < RELEASE)
         reset_faults += int(np.any(data["v(dout)"][held] > 0.2 * vdd) or np.any(data["v(xdut.mc)"][held] > 0.2 * vdd))
-        total += sum(results)
+        if kind == "grid":
+            total += sum(results)
+        else:
+            ends_ok += sum(results)
         high_min = min(high_min, high)
         missed = [r for r, ok in zip(RATIOS, results) if not ok]
-        print(f"# {ghz:g} GHz: {sum(results)} of {len(RATIOS)} ratios"
+        print(f"# {ghz:.4g} GHz ({kind}): {sum(results)} of {len(RATIOS)} ratios"
               + (f", missed {missed}" if missed else "")
               + f", mc {from_pout * 1e12:.0f} ps after pout, {from_sample * 1e12:.0f} ps after the"
               f" sampling edge, {time.time() - began:.0f} s")
-        if ghz == max(frequencies):
+        if kind == "grid" and ghz == max(frequencies):
             window = t > starts[1]
             current = -data["i(vdiv)"][window]
             power = np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
 
-    print(f"ratios_ok = {total}")
+    if frequencies:
+        print(f"ratios_ok = {total}")
+    if not args.no_ends:
+        print(f"ends_ok = {ends_ok}")
+        print(f"end_low_ghz = {inputs[-2][1]:.4f}")
+        print(f"end_high_ghz = {inputs[-1][1]:.4f}")
     print(f"dout_high_min_periods = {high_min:.2f}")
-    print(f"mc_slack_ps = {mc_slack * 1e12:.1f}")
+    if frequencies:
+        print(f"mc_slack_ps = {mc_slack * 1e12:.1f}")
+        print(f"power_mw = {power:.4f}")
     print(f"reset_faults = {reset_faults}")
-    print(f"power_mw = {power:.4f}")
+    print(f"run_s = {time.time() - began_all:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, MeasureError, WaveError) as error:
+    except (sim.SimulationError, MeasureError, WaveError, ring.RingError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

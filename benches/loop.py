@@ -10,31 +10,33 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mbatspc import measure, sim  # noqa: E402
+from mbatspc import measure, sim, trim  # noqa: E402
 from mbatspc.waves import read_waves  # noqa: E402
 
 RATIO = 10
 FREF = 250e6
-ICP_CODE = 5
 PHASE_STEP = 100e-12
 SETTLE_NS = 8.0           # ring start and divider reset before anything is measured
 OPEN_NS = 20.0            # open-loop runs that read the ring's frequency at the preset
 LOCK_CYCLES = 50          # reference cycles after the phase step
 PROBE_MV = 4.0
+# A 2 ps step served at N = 10 within 0.13 ps of 1 ps in half the time (doc/run_time.rst).
+STEP_PS = 2
 
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def deck(folder, header, netlist, band, vctrl, tstop, ref_delay, pfd_on, saves, name, ratio=RATIO, vdd=0.7):
+def deck(folder, header, netlist, band, vctrl, tstop, ref_delay, pfd_on, saves, name, ratio=RATIO, vdd=0.7,
+         code=5, step_ps=1, extra=""):
     """The analog top with bench drivers; vctrl and C1 are preset by .ic."""
     root = sim.ROOT
     prescale, swallow = divmod(ratio, 3)
     ties = {}
     for k, b in enumerate(bits(band, 4)):
         ties[f"band{k}"] = b
-    for k, b in enumerate(bits(ICP_CODE, 4)):
+    for k, b in enumerate(bits(code, 4)):
         ties[f"icp{k}"] = b
     for k, b in enumerate(bits(prescale, 4)):
         ties[f"p{k}"] = b
@@ -81,10 +83,11 @@ cload clk_out 0 20f
 * operating point at once instead of from numerical noise
 .ic v(xtop.vctrl)={vctrl:.6f} v(xtop.xlpf.nc1)={vctrl:.6f}
 .ic v(xtop.xvco.p1)=0 v(xtop.xvco.n1)={vdd}
+{extra}
 * A 1 GOhm shunt on every node gives the operating point a path at dynamic
 * nodes; its 0.35 nA on vctrl moves the phase by under 0.1 ps.
 .options method=trap itl1=500 rshunt=1e9
-.tran 1p {tstop:.6e}
+.tran {step_ps}p {tstop:.6e}
 .control
 save {' '.join(saves)}
 run
@@ -101,10 +104,20 @@ rusage all
     return path
 
 
-def open_loop(folder, header, netlist, band, vctrl, vdd, name):
+def ring_start(header, netlist, folder):
+    """.ic for the ring's filtered bias node, from the bias block's own operating point.
+
+    The node sits behind 40 Mohm, so rshunt's 1 Gohm would otherwise hold it about
+    4 % low and slow the ring by several percent."""
+    from mbatspc import ring
+    return ring.filter_ic(netlist, ring.bias_op(header, netlist, folder), "xtop.xvco")
+
+
+def open_loop(folder, header, netlist, band, vctrl, vdd, name, step_ps, extra):
     """Ring frequency and divided edges with the pump off, preset at vctrl."""
     saves = ["v(ref)", "v(div_out)", "v(xtop.ckp)"]
-    path = deck(folder, header, netlist, band, vctrl, OPEN_NS * 1e-9, 0.0, None, saves, name, vdd=vdd)
+    path = deck(folder, header, netlist, band, vctrl, OPEN_NS * 1e-9, 0.0, None, saves, name, vdd=vdd,
+                step_ps=step_ps, extra=extra)
     sim.ngspice(path, folder)
     waves = read_waves(folder / f"{name}.dat", saves)
     ring = measure.frequency_and_duty(waves["time"], waves["v(xtop.ckp)"], vdd, min_cycles=20,
@@ -119,6 +132,7 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--vctrl", type=float, default=None, help="first guess of the preset")
+    parser.add_argument("--step-ps", type=int, default=STEP_PS, help="maximum transient step")
     args = parser.parse_args()
 
     started = time.time()
@@ -139,14 +153,20 @@ def main():
                 raise sim.SimulationError(f"band {band} does not reach {target:.4e} Hz")
 
     # preset from two open-loop runs of this very deck
+    extra = ring_start(header, netlist, folder)
     probes = [guess, guess + PROBE_MV * 1e-3]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda item: open_loop(folder, header, netlist, band, item[1], vdd,
-                                                       f"open{item[0]}"), enumerate(probes)))
+                                                       f"open{item[0]}", args.step_ps, extra),
+                                enumerate(probes)))
     (f0, div0, ref0), (f1, div1, _) = results
     if f1 <= f0:
         raise sim.SimulationError(f"ring does not speed up with vctrl: {f0:.6e} Hz then {f1:.6e} Hz")
     vctrl = probes[0] + (target - f0) * (probes[1] - probes[0]) / (f1 - f0)
+
+    # pump code from the gain the pair measured, by the controller's trim rule
+    kvco = (f1 - f0) / (probes[1] - probes[0])
+    code = trim.code_for_gain(kvco, RATIO, vdd)
     weight = (vctrl - probes[0]) / (probes[1] - probes[0])
     count = min(div0.size, div1.size)
     predicted = div0[:count] + weight * (div1[:count] - div0[:count])
@@ -165,7 +185,8 @@ def main():
     tstop = first_edge + LOCK_CYCLES / FREF + 0.5e-9
 
     saves = ["v(ref)", "v(div_out)", "v(xtop.vctrl)", "v(xtop.xlpf.nc1)", "i(vsupply)"]
-    path = deck(folder, header, netlist, band, vctrl, tstop, ref_delay, pfd_on, saves, "lock", vdd=vdd)
+    path = deck(folder, header, netlist, band, vctrl, tstop, ref_delay, pfd_on, saves, "lock", vdd=vdd,
+                code=code, step_ps=args.step_ps, extra=extra)
     log = sim.ngspice(path, folder)
     waves = read_waves(folder / "lock.dat", saves)
     ref = measure.edges(waves["time"], waves["v(ref)"], vdd)
@@ -176,7 +197,8 @@ def main():
     # lock transient for the plot
     with open(folder / "lock.csv", "w", newline="") as handle:
         out = csv.writer(handle)
-        out.writerow(["# generated by benches/loop.py; ratio", RATIO, "band", band, "corner", entry["name"]])
+        out.writerow(["# generated by benches/loop.py; ratio", RATIO, "band", band, "icp code", code,
+                      "corner", entry["name"]])
         out.writerow(["time_s", "phase_error_s", "vctrl_v"])
         for when, value in zip(trace.divided, trace.error):
             k = min(int(abs(waves["time"] - when).argmin()), waves["time"].size - 1)
@@ -188,6 +210,10 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.6f}")
     print(f"ring_open_ghz = {f0 / 1e9:.6f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"gain_count = {trim.gain_count(kvco, RATIO, vdd):.2f}")
+    print(f"icp_code = {code}")
+    print(f"step_ps = {args.step_ps}")
     print(f"initial_error_ps = {first * 1e12:.2f}")
     print(f"cycles = {trace.error.size}")
     print(f"lock_error_ps = {error * 1e12:.3f}")

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from loop import FREF, deck  # noqa: E402
+from loop import FREF, deck, ring_start  # noqa: E402
 from mbatspc import measure, ring, sim  # noqa: E402
 from mbatspc.waves import read_waves  # noqa: E402
 
@@ -20,6 +20,7 @@ STOP_NS = 32.0
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--step-ps", type=int, default=1, help="maximum transient step")
     args = parser.parse_args()
     entry, header, netlist, folder = sim.context("power", args.corner)
     vdd = entry["vdd"]
@@ -30,7 +31,8 @@ def main():
     # The pump stays off (pfd_en low) so that vctrl holds the 4.5 GHz preset; the
     # detector still sees both clocks, and the pump's idle current is counted.
     saves = ["v(xtop.ckp)", "v(clk_out)", "i(vsupply)"]
-    path = deck(folder, header, netlist, band, vctrl, STOP_NS * 1e-9, 0.0, None, saves, "power", ratio=RATIO, vdd=vdd)
+    path = deck(folder, header, netlist, band, vctrl, STOP_NS * 1e-9, 0.0, None, saves, "power", ratio=RATIO, vdd=vdd,
+                step_ps=args.step_ps, extra=ring_start(header, netlist, folder))
     sim.ngspice(path, folder)
     waves = read_waves(folder / "power.dat", saves)
     time = waves["time"]
@@ -51,6 +53,7 @@ def main():
     print(f"fout_ghz = {ring_clock.frequency / 1e9:.4f}")
     print(f"clk_out_duty_pct = {output.duty * 100:.2f}")
     print(f"total_mw = {power * 1e3:.4f}")
+    print(f"step_ps = {args.step_ps}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mbatspc import sim  # noqa: E402
+from mbatspc import ring, sim  # noqa: E402
 from mbatspc.measure import MeasureError, crossings  # noqa: E402
 from mbatspc.waves import WaveError, read_waves  # noqa: E402
 
@@ -18,17 +18,19 @@ REFERENCE_GHZ = 2.0
 BISECTIONS = 4
 CYCLES = 40
 SETTLE = 2
-EDGE = 15e-12
+TOLERANCE = 0.02        # output period against the modulus, in input periods
+EDGE_MAX = 50e-12       # ring node edges, a quarter period at most
+SOURCE_OHMS = 2e3
 CLOCK_START = 100e-12
 POWER_GHZ = 5.5
 SIGNALS = ["v(ck)", "v(pout)", "i(vpre)"]
 # maximum step as a fraction of the input period, coarse first
-STEPS_PER_PERIOD = [50, 200]
+STEPS_PER_PERIOD = [200, 400]
 
 
 def deck_text(header, netlist, frequency, modulus, waves, steps):
     period = 1 / frequency
-    edge = min(EDGE, period / 6)
+    edge = min(EDGE_MAX, period / 4)
     stop = CLOCK_START + CYCLES * period
     mc = "{vdd}" if modulus == 4 else "0"
     return f"""* prescaler bench, {frequency / 1e9:.4g} GHz, divide by {modulus}
@@ -44,16 +46,17 @@ Np y a vdd vdd pmos_rvt l=20n nfin={{nf}}
 Nn y a vss vss nmos_rvt l=20n nfin={{nf}}
 .ends bench_inv
 
+{ring.output_stage(Path(netlist).read_text())}
 * every node starts at zero under full supply (uic), since the dynamic nodes
 * have no operating point
 Vpre vddp 0 {{vdd}}
 Vbench vddb 0 {{vdd}}
 
-* ring buffer stand-in: pulse, then 1 and 3 fins
+* ring node p4 through the stage's source resistance, then the ring's own output stage
 Vck cksrc 0 pulse(0 {{vdd}} {CLOCK_START:.3e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
-xdrv1 cksrc ckb vddb 0 bench_inv nf=1
-xdrv2 ckb ck vddb 0 bench_inv nf=3
-Cw_ckb ckb 0 {{0.15f*wire}}
+Rsrc cksrc p4 {{{SOURCE_OHMS:.0f}*rscale}}
+Cw_p4 p4 0 {{0.15f*wire}}
+xout p4 ck vddb 0 ring_out
 Cw_ck ck 0 {{1f*wire}}
 
 Vmc mc 0 {mc}
@@ -78,14 +81,19 @@ wrdata {waves} {' '.join(SIGNALS)}
 """
 
 
-def divides(t, pout, vdd, period, modulus):
-    """Every output period after the first SETTLE is modulus input periods, full swing."""
+def divides(t, pout, vdd, period, modulus, tolerance=TOLERANCE):
+    """Every output period after the first SETTLE is modulus input periods within tolerance, full swing.
+
+    The output must also keep running to the end of the record, so a divider that
+    stops part-way fails."""
     rises = crossings(t, pout, vdd / 2, "rise", 0.3 * vdd)
     expected = (t[-1] - t[0]) / (modulus * period)
-    if rises.size < SETTLE + 0.5 * expected:
+    if rises.size < max(SETTLE + 3, 0.8 * expected):
+        return False
+    if t[-1] - rises[-1] > 1.5 * modulus * period:
         return False
     lengths = np.diff(rises[SETTLE:]) / period
-    return bool(np.all(np.abs(lengths - modulus) < 0.25))
+    return bool(np.all(np.abs(lengths - modulus) <= tolerance))
 
 
 class Sweep:
@@ -181,6 +189,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, MeasureError, WaveError) as error:
+    except (sim.SimulationError, MeasureError, WaveError, ring.RingError) as error:
         print(f"prescaler bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,8 @@
 """The ring oscillator with its loop loads: tuning curves, the vctrl for a frequency, the band for a frequency."""
 
 import itertools
+import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -16,13 +18,15 @@ START = 0.3e-9          # bias start after en rises at 50 ps, then START_CYCLES 
 START_CYCLES = 3
 SETTLE = 0.6e-9         # after each vctrl step, about five bias time constants
 CYCLES = 4
+ATTEMPTS = 4
 
-# Band 0 at 0.20 V with some margin below, per corner, for sizing the windows. Each band
-# is about 9 % faster than the one below, and each window holds at least CYCLES periods
-# at the frequency expected for its own vctrl.
-SLOWEST_BAND0 = {"tt": 1.35e9, "ss": 0.9e9, "ff": 1.6e9}
+# First guess of band 0 at 0.20 V, for sizing the windows of a band with no measured
+# floor. A run whose windows turn out to hold too few measured periods is run again
+# with the floor taken from what it measured.
+FLOOR_GUESS = 1.0e9
 BAND_RATIO = 1.09
 GAIN_PER_VOLT = 0.6     # least relative rise in frequency per volt of vctrl, from the corners
+FLOOR_MARGIN = 0.9
 
 _runs = itertools.count()
 
@@ -31,12 +35,37 @@ class RingError(RuntimeError):
     pass
 
 
+OUTPUT_STAGE = ["Nrp1", "Nrn1", "Nckp1", "Nckn1"]
+
+
+def output_stage(netlist_text):
+    """The ring's restoring inverters on ckp, copied from the vco as ring_out."""
+    lines = {}
+    inside = False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "vco"]:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words and words[0] in OUTPUT_STAGE:
+            lines[words[0]] = line
+    missing = [name for name in OUTPUT_STAGE if name not in lines]
+    if missing:
+        raise RingError(f"the vco has no {missing}")
+    body = "\n".join(lines[name] for name in OUTPUT_STAGE)
+    nodes = set(re.findall(r"\b(p4|rp|ckp)\b", body))
+    if nodes != {"p4", "rp", "ckp"}:
+        raise RingError(f"the vco's output stage does not run p4 to rp to ckp: {sorted(nodes)}")
+    return f".subckt ring_out p4 ckp vdd vss\n{body}\nCw_rp rp vss {{0.15f*wire}}\n.ends ring_out\n"
+
+
 def bits(value, width=4):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def slowest(band, corner_name):
-    return SLOWEST_BAND0.get(corner_name, min(SLOWEST_BAND0.values())) * BAND_RATIO ** band
+def floor_guess(band):
+    return FLOOR_GUESS * BAND_RATIO ** band
 
 
 def schedule(vctrls, floor, cycles=CYCLES, settle=SETTLE):
@@ -52,8 +81,82 @@ def schedule(vctrls, floor, cycles=CYCLES, settle=SETTLE):
     return windows
 
 
-def deck_text(band, vctrls, header, netlist, wave_file, windows):
-    """The ring with the loads it sees in the loop, vctrl stepped through vctrls."""
+BIAS_LOADS = """Nicp_load icp_ref icp_ref vss vss nmos_lvt l=100n nfin=10
+Niamp_load iamp iamp vss vss nmos_lvt l=100n nfin=4
+cw_icp_ref icp_ref vss {1f*wire}
+cw_iamp iamp vss {1f*wire}
+cw_vlo vlo vss {1f*wire}
+cw_vmid vmid vss {1f*wire}
+cw_vhi vhi vss {1f*wire}
+"""
+
+
+def bias_op(header, netlist, folder, load=""):
+    """{node: volts} of the bias block alone at its operating point, with the ring's iosc diode.
+
+    load adds test currents on iosc."""
+    diode = re.search(r"^Nosc iosc iosc vss vss (.+)$", Path(netlist).read_text(), re.M)
+    if not diode:
+        raise RingError(f"no iosc diode (Nosc) in {netlist}")
+    deck = Path(folder) / "bias_op.sp"
+    deck.write_text(f"""* bias block alone, for the ring's operating point
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+vbias_en bias_en 0 {{vdd}}
+xbias bias_en icp_ref iamp iosc vlo vmid vhi vdd vss bias
+{BIAS_LOADS}Nosc_load iosc iosc vss vss {diode.group(1)}
+{load}
+.options rshunt=1e9
+.control
+op
+print all
+.endc
+.end
+""")
+    log = sim.ngspice(deck, folder)
+    nodes = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0] and (
+                words[0].startswith("xbias.") or words[0] in ("iosc", "icp_ref", "iamp", "vlo", "vmid", "vhi")):
+            nodes[words[0]] = float(words[2])
+    if "iosc" not in nodes or not any(name.startswith("xbias.") for name in nodes):
+        raise RingError(f"no bias block node in the operating point of {deck}")
+    return nodes
+
+
+def filter_ic(netlist, nodes, instance="xvco"):
+    """.ic that starts the ring's filtered fixed-bias node at the iosc diode's voltage.
+
+    The node sits behind 40 Mohm, so rshunt's 1 Gohm would hold it 4 % low in the
+    operating point. Empty for a ring with no such filter."""
+    if not re.search(r"^Rfix iosc fg ", Path(netlist).read_text(), re.M):
+        return ""
+    return f".ic v({instance}.fg)={nodes['iosc']:.6e}"
+
+
+def bias_nodeset(header, netlist, folder, load="", instance="xvco"):
+    """.nodeset lines for the bias block, and the filter's .ic for the ring instance if given.
+
+    Newton finds the beta multiplier beside the stopped ring only now and then
+    (it failed at 0.344224 V on vctrl and passed at 0.344 V), so every ring deck
+    starts it from the block's own solution."""
+    nodes = bias_op(header, netlist, folder, load)
+    # iosc is left to the ring, whose own off state may hold it low
+    lines = [f".nodeset v({name})={value:.6e}" for name, value in nodes.items() if name != "iosc"]
+    if instance:
+        lines.append(filter_ic(netlist, nodes, instance))
+    return "\n".join(lines)
+
+
+def deck_text(band, vctrls, header, netlist, wave_file, windows, cell="vco", ports="", extra="",
+              signals=("v(ckp)", "i(vring)"), nodeset=""):
+    """The ring with the loads it sees in the loop, vctrl stepped through vctrls.
+
+    cell and ports name a probe copy of the ring with extra ports, and extra adds
+    lines such as its definition and test currents."""
     cells = Path(netlist).read_text()
     points = [f"0 {vctrls[0]:.6f}"]
     for k in range(1, len(vctrls)):
@@ -87,8 +190,10 @@ vsupply vdd 0 {{vdd}}
 vring vdd_ring 0 {{vdd}}
 vground vss 0 0
 
-* The bias block's iosc is VDD/R, so the stand-in source follows vdd and rscale.
-iosc vdd iosc {{20u*vdd/0.70/rscale}}
+* bias block, on from the start so the operating point holds it settled
+vbias_en bias_en 0 {{vdd}}
+xbias bias_en icp_ref iamp iosc vlo vmid vhi vdd vss bias
+{BIAS_LOADS}{nodeset}
 
 * codes and control
 * The ring is enabled 50 ps in, so the operating point is the stopped state. The ring's
@@ -97,7 +202,7 @@ ven en 0 pwl(0 0 50p 0 70p {{vdd}})
 {codes}
 vctrl vctrl 0 pwl({' '.join(points)})
 
-xvco vctrl band0 band1 band2 band3 en iosc ckp ckn vdd_ring vss vco
+xvco vctrl band0 band1 band2 band3 en iosc ckp ckn vdd_ring vss {ports} {cell}
 
 * loads: prescaler dividing by 3 on ckp, output buffer into 20 fF on ckn
 {ckp_load}
@@ -108,6 +213,7 @@ cw_ckp ckp vss {{1f*wire}}
 cw_ckn ckn vss {{1f*wire}}
 cw_vctrl vctrl vss {{1f*wire}}
 cw_iosc iosc vss {{1f*wire}}
+{extra}
 
 * 1 Gohm from every node gives the prescaler's dynamic nodes a DC path for the
 * operating point, where ckp sits still.
@@ -117,42 +223,91 @@ cw_iosc iosc vss {{1f*wire}}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {wave_file} v(ckp) i(vring)
+wrdata {wave_file} {' '.join(signals)}
 .endc
 .end
 """
 
 
-def run_band(band, vctrls, corner_name=None, name="ring", cycles=CYCLES, floor=None):
+def worker(name, corner_name, stem):
+    """Corner, header, netlist and a run folder of this run's own.
+
+    Parallel runs must never share a folder, since ngspice reads the folder's
+    .spiceinit and a run that met one half written ran with no device models."""
+    entry = sim.corner(corner_name)
+    folder = sim.workdir(name, entry["name"]) / stem
+    folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        return entry, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), folder
+    header = folder / "header.spice"
+    header.write_text(sim.header_text(entry))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((sim.ROOT / "spice" / f"{leaf}.sp").read_text() + "\n"
+                               for leaf in sim.LEAVES if (sim.ROOT / "spice" / f"{leaf}.sp").exists()))
+    (folder / "spiceinit").mkdir(exist_ok=True)
+    (folder / "spiceinit" / ".spiceinit").write_text(sim.spiceinit_text())
+    return entry, header, netlist, folder
+
+
+def short_windows(windows, frequencies, cycles):
+    """Indices of windows that hold fewer than cycles periods at their measured frequency."""
+    return [k for k, ((begin, end), f) in enumerate(zip(windows, frequencies))
+            if f is None or (end - begin) * f < cycles]
+
+
+def run_band(band, vctrls, corner_name=None, name="ring", cycles=CYCLES, floor=None, **deck):
     """Frequency, duty and ring power at each vctrl of one band, from one transient.
 
-    floor, the lowest frequency expected at VMIN, sizes the windows; by default it
-    comes from the corner's slowest band 0."""
+    floor, the lowest frequency expected at VMIN, sizes the windows. When a window
+    holds fewer than cycles measured periods the band runs again with the floor
+    lowered to what it measured, so the windows follow the ring and not a guess.
+    deck passes cell, ports, extra and signals on to deck_text; extra may be a function
+    of the windows, for test currents stepped between them. bias_load puts a test current
+    on iosc into the bias block's operating point as well."""
     if band not in BANDS:
         raise RingError(f"band {band} outside 0 to 15")
     vctrls = [float(v) for v in vctrls]
-    entry, header, netlist, folder = sim.context(name, corner_name)
-    windows = schedule(vctrls, floor or slowest(band, entry["name"]), cycles)
-    stem = f"{name}_b{band:02d}_{next(_runs)}"
-    wave_file = Path(folder) / f"{stem}.txt"
-    deck = Path(folder) / f"{stem}.sp"
-    deck.write_text(deck_text(band, vctrls, header, netlist, wave_file.name, windows))
-    sim.ngspice(deck, folder)
+    floor = floor or floor_guess(band)
+    signals = list(deck.get("signals", ("v(ckp)", "i(vring)")))
+    for attempt in range(ATTEMPTS):
+        stem = f"{name}_b{band:02d}_{next(_runs)}"
+        entry, header, netlist, folder = worker(name, corner_name, stem)
+        windows = schedule(vctrls, floor, cycles)
+        wave_file = folder / f"{stem}.txt"
+        lines = dict(deck)
+        lines["nodeset"] = bias_nodeset(header, netlist, folder, lines.pop("bias_load", ""))
+        if callable(lines.get("extra")):
+            lines["extra"] = lines["extra"](windows)
+        text = deck_text(band, vctrls, header, netlist, wave_file.name, windows, **lines)
+        (folder / f"{stem}.sp").write_text(text)
+        sim.ngspice(folder / f"{stem}.sp", folder)
 
-    waves = read_waves(wave_file, ["v(ckp)", "i(vring)"])
-    t, ckp, supply = waves["time"], waves["v(ckp)"], -waves["i(vring)"]
-    vdd = entry["vdd"]
-    rows = []
-    for vctrl, (begin, end) in zip(vctrls, windows):
-        keep = (t >= begin) & (t <= end)
-        try:
-            result = measure.frequency_and_duty(t[keep], ckp[keep], vdd, min_cycles=cycles - 1)
-        except measure.MeasureError as error:
-            raise RingError(f"band {band} at {vctrl:.4f} V ({entry['name']}): {error}") from None
-        power = np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * vdd
-        rows.append(dict(band=band, vctrl=vctrl, frequency=result.frequency,
-                         duty=result.duty, power=float(power)))
-    return rows
+        waves = read_waves(wave_file, signals)
+        t, ckp, supply = waves["time"], waves["v(ckp)"], -waves["i(vring)"]
+        vdd = entry["vdd"]
+        rows, measured = [], []
+        for vctrl, (begin, end) in zip(vctrls, windows):
+            keep = (t >= begin) & (t <= end)
+            try:
+                result = measure.frequency_and_duty(t[keep], ckp[keep], vdd, min_cycles=cycles - 1)
+            except measure.MeasureError:
+                measured.append(None)
+                continue
+            measured.append(result.frequency)
+            power = np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0]) * vdd
+            row = dict(band=band, vctrl=vctrl, frequency=result.frequency, duty=result.duty,
+                       power=float(power))
+            row.update({signal: float(np.mean(waves[signal][keep])) for signal in signals[2:]})
+            rows.append(row)
+        short = short_windows(windows, measured, cycles - 1)
+        if not short:
+            return rows
+        seen = [f for f in measured if f]
+        floor = FLOOR_MARGIN * min(seen) if seen else floor / 2
+        print(f"# band {band} ({entry['name']}): window(s) {short} too short, "
+              f"again with a floor of {floor / 1e9:.3f} GHz")
+    raise RingError(f"band {band} at {vctrls} ({entry['name']}): windows still too short "
+                    f"after {ATTEMPTS} runs")
 
 
 def tuning(band, vctrls, corner_name=None):

@@ -146,3 +146,49 @@ def test_garbled_csv_fails(tmp_path):
     path.write_text("band;vctrl;f\n1;0.2;1e9\n")
     with pytest.raises(ValueError):
         read_curves(path)
+
+
+def test_short_windows_found_in_both_orders():
+    windows = [(0.0, 4e-9), (5e-9, 9e-9)]
+    # 4 ns holds 4 periods at 1 GHz and 2 at 0.5 GHz
+    assert ring.short_windows(windows, [1e9, 0.5e9], 3) == [1]
+    assert ring.short_windows(windows, [0.5e9, 1e9], 3) == [0]
+    assert ring.short_windows(windows, [1e9, 1e9], 3) == []
+    assert ring.short_windows(windows, [None, 1e9], 3) == [0]
+
+
+def test_floor_guess_follows_the_band_not_a_corner():
+    assert ring.floor_guess(0) == pytest.approx(ring.FLOOR_GUESS)
+    assert ring.floor_guess(15) == pytest.approx(ring.FLOOR_GUESS * ring.BAND_RATIO ** 15)
+    assert not hasattr(ring, "SLOWEST_BAND0")
+
+
+def test_output_stage_is_copied_from_the_vco():
+    text = (ring.sim.ROOT / "spice" / "vco.sp").read_text()
+    stage = ring.output_stage(text)
+    assert stage.splitlines()[0] == ".subckt ring_out p4 ckp vdd vss"
+    assert [line.split()[0] for line in stage.splitlines()[1:5]] == ring.OUTPUT_STAGE
+    with pytest.raises(ring.RingError, match="Nckp1"):
+        ring.output_stage(text.replace("Nckp1 ", "Nckq1 "))
+
+
+def test_each_run_has_a_folder_of_its_own(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(ring.sim, "workdir", lambda name, corner: tmp_path / name / corner)
+    first = ring.worker("osc", "tt", "osc_b00_0")[3]
+    second = ring.worker("osc", "tt", "osc_b01_1")[3]
+    assert first != second
+    for folder in (first, second):
+        assert (folder / "spiceinit" / ".spiceinit").read_text().startswith("set num_threads=1")
+        assert (folder / "header.spice").exists() and (folder / "cells.spice").exists()
+
+
+def test_filter_starts_at_the_diode_voltage(tmp_path):
+    filtered = tmp_path / "filtered.spice"
+    filtered.write_text(".subckt vco a\nRfix iosc fg {40Meg*rscale}\n.ends vco\n")
+    plain = tmp_path / "plain.spice"
+    plain.write_text(".subckt vco a\nNfix pb iosc vss vss nmos_slvt l=40n nfin=40\n.ends vco\n")
+    nodes = {"iosc": 0.3793}
+    assert ring.filter_ic(filtered, nodes) == ".ic v(xvco.fg)=3.793000e-01"
+    assert ring.filter_ic(filtered, nodes, "xtop.xvco") == ".ic v(xtop.xvco.fg)=3.793000e-01"
+    assert ring.filter_ic(plain, nodes) == ""
