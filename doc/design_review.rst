@@ -41,15 +41,19 @@ First review
      - A watchdog that samples the reference level with a clock locked to it
        flags a lost reference in lock.
      - Serious
-     - A 3-bit Gray count of reference edges, synchronised into ``div_out``.
-     - Logic bench cases. Not built yet (control logic).
+     - A 3-bit Gray count of reference edges, synchronised into ``div_out``
+       (``rtl/watchdog.sv``).
+     - Logic bench: ``watchdog_phase_*`` at four phase offsets and
+       ``watchdog_half_rate`` (no flag), ``reference_stopped_high`` and
+       ``_low`` (flag), on the Icarus loop; ``model.false_flags``.
    * - R4
      - ``cal_fail`` judged against one band step fails required ratios at ff
        and misses railed targets.
      - Serious
      - ``cal_fail`` from the final band's reach extrapolated to 0.20 and
-       0.50 V, or no lock 8 µs after release.
-     - Logic bench cases. Not built yet (control logic).
+       0.50 V, or no lock 8 µs after release (``rtl/sequencer.sv``).
+     - Logic bench: ``no_band_reaches`` (flag) on the model,
+       ``window_top`` and ``window_bottom`` (no flag) on the Icarus loop.
    * - R5
      - The split lock run's count and sign follow the hand-over error, not the
        circuit.
@@ -85,29 +89,32 @@ First review
      - Minor
      - Release from ``vmid`` with C1 held there, windows aligned to release,
        bias wait from the ss bench.
-     - ``model.lock_us``. Not built yet.
+     - ``model.lock_us`` at every corner, and the lock cases of the logic
+       bench.
    * - R10
      - The trim range missed the gain spread.
      - Minor
      - Icp = (10 + code) µA, nominal code 5 (``spice/cp.sp``).
-     - The pump bench prints code 0 and code 15 currents. Logic cases at the
-       trim's ends are not built yet.
+     - The pump bench prints code 0 and code 15 currents. Logic bench
+       ``trim_code0`` and ``trim_code15``.
    * - R11
      - A lost reference let vctrl run to ground.
      - Minor
      - The watchdog drops ``pfd_en`` and holds vctrl at ``vmid`` through the
        ``pre_mid`` switch.
-     - Logic bench and ``model.detect_us``. Not built yet.
+     - Logic bench ``reference_lost_returned`` and ``model.detect_us``.
    * - R12
      - A change of N while running had no way back to calibration.
      - Minor
-     - N is double-buffered and re-enters band search.
-     - Logic bench. Not built yet.
+     - N is double-buffered and re-enters band search. P and S change only
+       while ``div_rst_n`` is held low.
+     - Logic bench ``ratio_written_in_lock``.
    * - R13
      - A locked monitor count of 256 reads 0 in an 8-bit register.
      - Minor
-     - A 9-bit count over two addresses.
-     - Logic bench. Not built yet.
+     - A 9-bit count over two addresses, all 9 bits latched when the low
+       byte is read.
+     - Logic bench ``count_read_across_update``.
 
 Second review
 -------------
@@ -129,7 +136,7 @@ Second review
      - The lock detector also accumulates the count error over consecutive
        windows without clearing it, and loss of lock is declared when the total
        reaches 2.
-     - A logic bench case with a slow slip. Not built yet (control logic).
+     - Logic bench ``slow_slip`` (a reference 0.5 % off after lock).
    * - S2
      - At ss with low passives the band search can try a band near 5.7 GHz,
        above the prescaler's required 5.5 GHz, and trust a low count from
@@ -137,13 +144,15 @@ Second review
      - Serious
      - Division must be correct up to the fastest frequency the search can
        try. The prescaler bench sweeps past 5.5 GHz and reports the true
-       highest input it divides (19.3, 13.9 and 26.6 GHz at tt, ss and ff in
-       the prescaler bench runs outside CI), far above the 6.85 GHz that band 15
-       reaches at tt (osc bench). The band search must still step upward one band at a time
-       from band 8 wherever that margin is not shown.
-     - The prescaler bench's ``fmax_ghz`` at every corner. The crossing of
-       slow transistors with low passives, the band search and its case are
-       not built or run yet.
+       highest input it divides, and the divider bench divides every ratio at
+       band 15 and 0.50 V. With doubled loads the prescaler divided up to
+       15.3, 10.8 and 21.6 GHz at tt, ss and ff, against 6.63, 5.29 and
+       8.06 GHz for band 15 at 0.50 V (prescaler and osc bench runs at each
+       corner, 2026-12-22).
+     - ``prescaler.fmax_ghz`` against ``osc.fmax_ghz`` at every corner, and
+       ``divider_ends.ends_ok``, which divides every ratio at band 15 and
+       0.50 V from the ring at the corner. The band search trusts every
+       count on that basis. The crossings are not run yet.
    * - S3
      - Taking e(k) as the divided edge's shift alone follows the reference
        step, so the residual comparison is diluted about tenfold.
@@ -158,5 +167,125 @@ Second review
      - Reset release alone enables the bias, ring and divider. In the analog
        top the counter starts from ``div_rst_n`` with no reference edge, and
        the sequencer must release it without one.
-     - A logic case that starts with no reference and expects the watchdog
-       pin within 3 µs of ``div_out`` starting. Not built yet.
+     - Logic bench ``no_reference_from_reset`` on the model.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss, N = 14, C1 is released 51 mV from its lock point, and two clean
+       windows raise the lock flag with 143 ps of phase error left.
+     - Serious
+     - Lock after five clean 256-cycle windows whose errors also sum to
+       within one count. lock_us is the later of the flag and the time from
+       which the error stays within 20 ps, at N = 10, 18 and the ratio whose
+       lock point lies furthest from vmid.
+     - ``model.lock_us`` at every corner. The logic bench's lock cases check
+       the phase error when the flag rises.
+   * - T2
+     - Tones at 3 to 7 MHz miss a closed-loop maximum near 0.9 to 1.8 MHz, so
+       a peaking fault passes.
+     - Serious
+     - |H| from 0.1 to 20 MHz with at least six points a decade and a finer
+       search near the maximum, from the spectrum of one small step, with the
+       s-domain value beside it.
+     - ``model.peaking_db`` at every corner, printed beside
+       ``peaking_s_n10_db`` and ``peaking_s_n18_db``.
+   * - T3
+     - The trim counts pass 512 at ss, so a 9-bit count wraps and raises
+       ``cal_fail`` for a reachable ratio.
+     - Serious
+     - The trim has its own 11-bit count (``rtl/pump_trim.sv``).
+     - The logic bench's lock cases, whose counts at vhi pass 512 (546, 541
+       and 537 at N = 10, 14 and 18).
+   * - T4
+     - The band search can present band 0 at 0.20 V, 1.0 GHz at ss and
+       125 °C, below the divider's 2.0 GHz grid, where the counters hold a
+       state for 2.4 ns.
+     - Serious
+     - The divider bench divides every ratio at band 0 and 0.20 V and at band
+       15 and 0.50 V, from the ring at the corner.
+     - ``divider_ends.ends_ok`` at every corner (46 of 46 at tt, ss and ff in
+       the bench runs of 2026-12-22, ends at 1.03 and 5.29 GHz at ss).
+   * - T5
+     - The 9-bit monitor count tears across its two addresses at a window
+       update (511 or 0).
+     - Minor
+     - All 9 bits are latched when the low byte is read.
+     - Logic bench ``count_read_across_update``.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ring bench fed ``iosc`` from an ideal source, so the osc rows never
+       saw the bias block's own spread.
+     - Serious
+     - ``spice/bias.sp`` drives ``iosc`` in the ring bench, and the osc bench
+       lists the bias block among its cells.
+     - The osc rows at tt, ss and ff.
+   * - L2
+     - The prescaler bench passed a division whose divide-by-3 periods
+       alternated between 3.19 and 2.81 input periods.
+     - Serious
+     - Every output period must equal the modulus within 0.02 input periods,
+       and ck comes from a copy of the ring's output stage.
+     - ``prescaler.fmax_ghz`` at every corner and ``tests/test_prescaler.py``.
+   * - L3
+     - Two ring jobs shared one run folder and one ``.spiceinit``, and windows
+       were sized from the corner's name.
+     - Serious
+     - One run folder a ring run, windows from the measured period.
+     - The osc bench at every corner and ``tests/test_ring.py``.
+   * - L4
+     - The loop bench ran pump code 5 whatever the ring's gain, so the loop
+       ran at about 1.3 times its nominal gain.
+     - Serious
+     - The loop bench takes the code from the gain that its own open-loop
+       pair measures, by the controller's trim rule (``mbatspc/trim.py``), and
+       prints it. The model fits each band's S-shaped curve as a cubic.
+     - ``loop.icp_code`` and ``loop.kvco_ghz_per_v`` in CI, and the model
+       bench's ``code_n10`` and ``code_n18``.
+   * - L5
+     - The ring's bias path set its noise, about 11 ps of in-loop jitter
+       against the ring devices' 0.8 ps.
+     - Serious
+     - The fixed branch is filtered at about 400 Hz (40 MΩ and 10 pF, shorted
+       by a start-up pulse for about 1 µs), and the vctrl branch mirrors by 5
+       instead of 14 (``spice/vco.sp``, ``doc/bias_noise.rst``).
+     - ``benches/bias_noise.py``: 11.4 ps before, 1.05 ps after at tt and
+       0.97 ps at ss (estimates, 2026-12-22). That is still above the ring
+       devices' 0.8 ps, so this item stays open. Separate heads for the fixed
+       and vctrl branches, with the fixed head's gate filtered too, are the
+       next step. ``model.jitter_ps`` is pending with the noise budget.
+   * - L6
+     - The transistor loop crossed zero sooner and overshot more
+       (-16.1 ps) than a linear loop from its static figures (-11.5 ps).
+     - Serious
+     - The cause is the C1 preset, about 0.2 mV above the loop's lock point,
+       not extra loop gain. On the tt model, C1 at lock gives 74.8 ns,
+       -11.2 ps and -7.2 ps at cycle 40 (linear loop 76 ns, -11.5 ps,
+       -7.8 ps), and C1 0.20 mV high gives 67.1 ns, -17.0 ps and -12.3 ps
+       (transistors 68 ns, -16.1 ps, -11.2 ps). A pump gain 1.3 times higher
+       does not fit (-2.9 ps at cycle 40). The pump's charge per unit phase
+       error is within 0.4 % of its DC current.
+     - ``benches/model.py --preset-study`` (not run since the study scripts
+       it repeats) and the paired agreement runs, which are pending.

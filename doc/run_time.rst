@@ -129,3 +129,37 @@ jobs side by side, and the loop bench sets the length: 3221 s in all, of which
 and the two open-loop runs before it. The osc bench took 593 to 759 s a corner
 and the divider bench about 16 minutes at tt. The run is over the 30 minute
 aim and well inside the 120 minute limit.
+
+A 2 ps step
+-----------
+
+A 2 ps maximum step serves every whole-transistor run at N = 10, where the
+ring runs at 2.5 GHz. On the loop bench at tt with wire = 1 it gave the same
+phase-error trace as 1 ps within 0.13 ps over 51 cycles (lock error
+10.868 ps against 10.819 ps) in half the analysis time, and the loop bench now
+runs at 2 ps (``--step-ps``).
+
+Before using it where the ring runs at 4.5 GHz we ran the power bench at tt
+(wire = 2, N = 18, band 11, vctrl 0.3745 V, 32 ns) once at each step on
+2026-12-22 (``benches/power.py --corner tt --step-ps 1`` and ``--step-ps 2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Ring frequency (GHz)
+     - Power (mW)
+     - Analysis time (s)
+   * - 1 ps
+     - 4.4974
+     - 2.8341
+     - 660
+   * - 2 ps
+     - 4.4964
+     - 2.8341
+     - 393
+
+The frequency moves by 0.02 % and the power not at all, so the 2 ps step also
+serves at 4.5 GHz for frequency and power. The signed-off power row still runs
+at 1 ps. The two runs shared the machine with other jobs, so the times carry
+the load of that moment.
