@@ -1,22 +1,29 @@
 # mbatspc
 
-mbatspc is a 2.5 to 4.5 GHz integer-N clock generator with a built-in frequency monitor, designed at transistor level on the ASAP7 FinFET models. It multiplies a 250 MHz reference by N = 10 to 18 (the divider supports 9 to 31) and runs from 0.7 V ±5 % over -40 to 125 °C. The analog blocks are hand-written SPICE subcircuits, one block a file in `spice/`, and every bench is a plain ngspice deck or a Python script that writes one.
+mbatspc is a 2.5 to 4.5 GHz integer-N clock generator with a built-in frequency monitor, designed at transistor level on the ASAP7 FinFET models. It multiplies a 250 MHz reference by N = 10 to 18 (the divider supports 9 to 31) and runs from 0.7 V ±5 % over -40 to 125 °C. The analog blocks are hand-written SPICE subcircuits, one block a file in `spice/`, and every bench is a plain ngspice deck or a Python script that writes one. A controller in SystemVerilog calibrates the band and the loop gain from reset and watches the output, and a behavioural model fitted to the transistor benches at each corner carries the long runs.
 
 ```
             +-----+  up/dn  +----------+ vctrl  +--------------------+ ckp/ckn  +--------+
  ref ------>| PFD |-------->| pump     |---+--->| ring, 4 stages,    |---+----->| outbuf |--> clk_out (20 fF)
  250 MHz    +-----+         | 4-b trim |   |    | 16 graded bands    |   |      +--------+
-              ^             +----------+  C2 |  +--------------------+   |
-              |                 ^         [cal switch]-R-C1              |
-              | div_out         | icp_ref, iamp    ^ iosc, band           v
-              |  +--------------+--+  mc  +-----------------+      +-------------+
-              +--| counters P, S   |----->| prescaler 3/4   |<-----| ckp         |
-                 | (TSPC, on pout) |<-----| (TSPC, merged)  |      +-------------+
-                 +-----------------+ pout +-----------------+
+   |          ^             +----------+  C2 |  +--------------------+   |
+   |          |                 ^         [cal switch]-R-C1              |
+   |          | div_out         | icp_ref, iamp    ^ iosc, band           v
+   |          |  +--------------+--+  mc  +-----------------+      +-------------+
+   |          +--| counters P, S   |----->| prescaler 3/4   |<-----| ckp         |
+   |          |  | (TSPC, on pout) |<-----| (TSPC, merged)  |      +-------------+
+   |          |  +-----------------+ pout +-----------------+
+   |          |        ^ p, s       ^ band, icp, pre_*, cal, pfd_en, en, div_rst_n
+   |          |  +-----+-------------+---------------------------------------------+
+   +----------+->| mbatspc_ctrl (rtl/): registers, sequencer, band search, pump     |--> lock, cal_fail,
+                 | trim, lock detector, monitor (div_out), watchdog (div_out)       |    ref_lost, mon_flag
+                 +------------------------------------------------------------------+
  bias: beta multiplier, VDD/R references for pump and ring, preset taps vlo, vmid, vhi
 ```
 
 The divider is what sets the design apart. Its first stage is a 3/4 prescaler of two TSPC flip-flops with the modulus control merged into the flip-flops, and synchronous TSPC swallow and program counters clocked by the prescaler give N = 3P + S.
+
+From reset the controller enables the bias, ring and divider, holds vctrl and C1 at vmid, waits for the bias, finds the band by a 4-step search at vmid, reads the ring's gain from two 512-cycle counts at vlo and vhi, sets the pump trim so that (10 + code) times the count difference sits nearest 1044, and releases the loop from vmid. Lock is declared after five clean 256-cycle windows, about 12 µs from reset. The registers, ports and sequence are in `doc/registers.rst`.
 
 ## Blocks
 
@@ -32,54 +39,53 @@ The divider is what sets the design apart. Its first stage is a 3/4 prescaler of
 | Counters | `spice/counter.sp` | pout p0-3 s0 s1 rst_n mc dout vdd vss |
 | Divider (parent) | `spice/divider.sp` | ck p0-3 s0 s1 rst_n dout vdd vss |
 | Analog top (parent) | `spice/mbatspc.sp` | ref band0-3 icp0-3 p0-3 s0 s1 pre_lo pre_mid pre_hi cal calb pfd_en div_rst_n en clk_out div_out vdd vss |
+| Controller | `rtl/mbatspc_ctrl.sv` and one file a module | ref_clk div_out rst_n addr wdata write rdata en div_rst_n pfd_en cal calb pre_lo pre_mid pre_hi band icp p s lock cal_fail ref_lost mon_flag |
+| Model | `model/loop.sp`, `model/ring_phase.va`, `model/mbatspc_cosim.sv`, fitted by `mbatspc/fit.py` | the whole loop with the controller inside through d_cosim |
 
-The control logic, the behavioural model and the noise budget are not built yet. `signoff/pending` lists every row and part that is still open.
+The noise budget, the mismatch runs, the split lock runs (lockc), the agreement bench and the controller's OpenROAD flow are not built yet. `signoff/pending` lists every row and part that is still open.
 
 ## Results
 
-Every figure below is from one CI run (`.ci/run` on a clean clone of commit 83c8648, 2026-12-22, `signoff run signoff/mbatspc.toml`), on schematic netlists with estimated wire loads. The limits are the specification's. Rows whose bench is not built are unmet and listed in `signoff/pending`.
+No whole CI run has been made of this tree yet. The figures below come from single bench runs on 2026-12-22 with doubled wire loads (wire = 2), each named by its command, and are not yet signed off. The limits are the specification's.
 
-| Row | Figure | Limit | tt | ss | ff | State |
+| Row | Figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
-| fout_low | osc.fmin_ghz | ≤ 2.5 GHz | 1.535 | 1.042 | 2.316 | met |
-| fout_high | osc.fmax_ghz | ≥ 4.5 GHz | 6.847 | 5.447 | 8.292 | met |
-| band_overlap | osc.overlap_min_pct | ≥ 15 % | 55.5 | 42.2 | 68.8 | met |
-| prescaler_fmax | prescaler.fmax_ghz | ≥ 5.5 GHz | 19.25 | 13.94 | 26.56 | met |
-| prescaler_fmin | prescaler.fmin_ghz | ≤ 2.0 GHz | 0.5 (lowest swept) | 0.5 | 0.5 | met |
-| divide_ratios | divider.ratios_ok | ≥ 115 | 115 | 115 | 115 | met |
-| lock_typical | loop.lock_error_ps | ≤ 20 ps | 10.82 | | | met |
-| power | power.total_mw | ≤ 20 mW | 2.28 at 4.524 GHz | | | met |
-| lock_settle, lock_count, lock_sign | lockc | | | | | unmet: bench not built |
-| bandwidth, peaking, lock_time, jitter, ref_spur, monitor rows | model | | | | | unmet: model not built |
-| model_peak, model_residual | agree | | | | | unmet: bench not built |
-| logic and flow rows | logic, flow | | | | | unmet: control logic not built |
+| bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.38, 5.52 | 5.43, 5.69 | 5.52, 5.52 | model (`benches/model.py`) |
+| peaking | model.peaking_db | < 1.5 dB | 0.42 | 0.88 | 0.57 | model |
+| lock_time | model.lock_us | ≤ 15 µs | 12.07 | 12.07 | 12.35 | model with the RTL |
+| monitor_detect | model.detect_us | ≤ 3 µs | 1.43 | 2.45 | 1.14 | model with the RTL |
+| monitor_quiet | model.false_flags | 0 | 0 | 0 | 0 | model with the RTL |
+| lock_typical | loop.lock_error_ps | ≤ 20 ps | 13.97 (band 4, code 2, 2 ps step) | | | schematic (`benches/loop.py`) |
+| logic_bench, logic_cases, logic_reset | logic.* | 0, ≥ 8, 0 | 0 failures, 22 cases, 0 unknowns | | | RTL (`benches/logic.py`) |
+| osc rows | osc.fmin_ghz, fmax_ghz, overlap_min_pct | ≤ 2.5, ≥ 4.5, ≥ 15 | 1.49, 6.63, 58.5 | 1.03, 5.29, 44.0 | 2.26, 8.06, 70.6 | schematic |
+| prescaler_fmax | prescaler.fmax_ghz | ≥ 5.5 GHz | 15.25 | 10.75 | 21.56 | schematic |
+| divide_ratios, divide_ends | divider.ratios_ok, divider_ends.ends_ok | 115, 46 | 46 (ends) | 115, 46 | 46 (ends) | schematic |
 
-The loop ran at N = 10 in band 4 with vctrl preset at 0.3490 V, a first phase error of 100.7 ps and 50 reference cycles after it (`doc/loop.rst`). Other figures of the same run: the ring tunes at least 19.4 % per band at tt (16.5 % at ss, 21.4 % at ff), its Kvco near 4.5 GHz is 3.63 GHz/V at tt, and it draws 2.10 mW there. The oscillator's phase noise, the loop's jitter and the reference spur have not been estimated yet, and no mismatch or crossing run has been made.
-
-![Ring tuning at tt](doc/plots/tuning_tt.png)
-
-![Lock transient at tt](doc/plots/lock_tt.png)
+The rows still open (lockc, agreement, jitter, spur, flow, faults, crossings) are listed in `signoff/pending`.
 
 ## Getting started
 
-The project needs ngspice 45 with OSDI, the ASAP7 models in `$PDK_ROOT/asap7`, Python 3.11 with numpy, scipy, matplotlib and pytest, and the `signoff` command, the project's sign-off tool. All but the last two come with the machine image; `.ci/install` installs the Python packages and checks that `ngspice` and `signoff` are there.
+The project needs ngspice 45 with OSDI and XSPICE (with its Icarus bridge for d_cosim), OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, the ASAP7 models in `$PDK_ROOT/asap7`, Python 3.11 with numpy, scipy, matplotlib and pytest, and the `signoff` command, the project's sign-off tool. The tools come with the machine image. `.ci/install` installs the Python packages and checks that every tool is there.
 
-On a fresh machine, the main job (the typical lock transient on transistors, with its plot in `doc/plots/lock_tt.png`):
+On a fresh machine, the main job (the lock from reset on the model at tt, with calibration, band search and lock, fitted from that corner's own block runs first; about 15 minutes, plot in `doc/plots/model_lock_tt.png`):
 
-    bash .ci/install && make loop
+    bash .ci/install && make
 
-and the tests (the known-answer tests, then `signoff run signoff/mbatspc.toml` whole):
+and the tests (the known-answer tests, lint, synthesis and the reset test of the controller, then `signoff run signoff/mbatspc.toml` whole):
 
     bash .ci/install && make test
 
 `make test` is the command that CI runs (`.ci/run`). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every miss is on the pending list, which is the state of the project today.
 
-Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
+Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`, `make bias_noise`, `make model`), run the whole transistor lock transient with its plot (`make loop`, about an hour), check and exercise the controller (`make rtl-check`, `make logic`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
 
 ## Documents
 
 | File | Contents |
 |---|---|
+| `doc/registers.rst` | the controller's ports, register map and start-up sequence |
+| `doc/model.rst` | the behavioural model, its fit and its figures |
+| `doc/bias_noise.rst` | noise of the ring's bias path before and after its filter, and the bench that measures it |
 | `doc/design_review.rst` | findings of the plan's reviews, with fixes and covering tests |
 | `doc/failures.rst` | every design failure met, with its cause and fix |
 | `doc/run_time.rst` | the cost of a transient step and the run time of each bench |
