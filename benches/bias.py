@@ -85,18 +85,6 @@ def start_deck(header, netlist, ramp):
     return deck + f".control\ntran 0.1n {STOP:.3e} uic\nwrdata start.txt i(vmicp)\n.endc\n.end\n"
 
 
-def printed(log, names):
-    values = {}
-    for line in log.splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0] in names:
-            values[parts[0]] = float(parts[1])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"not printed: {missing}")
-    return values
-
-
 def load(path):
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -134,7 +122,7 @@ def main():
     figures = {}
 
     log = run("nominal", nominal_deck(header, netlist), folder)
-    values = printed(log, ["i(vmicp)", "i(vmiosc)", "i(vmiamp)", "i(vsup)"])
+    values = sim.printed(log, ["i(vmicp)", "i(vmiosc)", "i(vmiamp)", "i(vsup)"], BenchError)
     for name, probe in (("icp_ref", "i(vmicp)"), ("iosc", "i(vmiosc)"), ("iamp", "i(vmiamp)")):
         figures[f"{name}_ua"] = values[probe] * 1e6
     figures["power_mw"] = -vdd * values["i(vsup)"] * 1e3
@@ -151,7 +139,7 @@ def main():
             raise BenchError(f"{name} is not sourced ({middle} A)")
         worst = max(worst, float(np.max(np.abs(current - middle)) / middle))
     figures["hold_pct_max"] = 100 * worst
-    values = printed(log, ["v(vlo)", "v(vmid)", "v(vhi)", "off"])
+    values = sim.printed(log, ["v(vlo)", "v(vmid)", "v(vhi)", "off"], BenchError)
     figures["tap_error_mv_max"] = 1e3 * max(abs(values[f"v({name})"] - ratio * vdd) for name, ratio in TAPS.items())
     figures["off_na"] = 1e9 * abs(values["off"])
 

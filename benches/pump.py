@@ -237,18 +237,6 @@ def load(path, columns):
     return data
 
 
-def printed(log, names):
-    values = {}
-    for line in log.splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0] in names:
-            values[parts[0]] = float(parts[1])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"not printed: {missing}")
-    return values
-
-
 def run(name, text, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -278,7 +266,7 @@ def dc_figures(folder, log, entry):
     figures["mismatch_max_pct"] = 100 * worst
     for code in (0, 15):
         figures[f"icp_code{code}_ua"] = 0.5 * (currents[code, "up"][vmid_index] + currents[code, "dn"][vmid_index]) * 1e6
-    values = printed(log, ["i(vbias)", "i(vpump)", "leak_low", "leak_high"])
+    values = sim.printed(log, ["i(vbias)", "i(vpump)", "leak_low", "leak_high"], BenchError)
     figures["power_mw"] = -entry["vdd"] * (values["i(vbias)"] + values["i(vpump)"]) * 1e3
     figures["leak_na_max"] = 1e9 * max(abs(values["leak_low"]), abs(values["leak_high"]))
     return figures
@@ -303,7 +291,7 @@ def preset_figure(folder):
 
 def filter_figure(log, entry):
     # the idle pump adds about 20 nS, 0.01 % of the branch, so it is left in
-    values = printed(log, [f"g_{index}" for index in range(len(WINDOW))])
+    values = sim.printed(log, [f"g_{index}" for index in range(len(WINDOW))], BenchError)
     resistor = 8.7e3 * entry["params"]["rscale"]
     worst = 0.0
     for index in range(len(WINDOW)):

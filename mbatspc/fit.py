@@ -109,18 +109,6 @@ Cw_vctrl vctrl 0 {{1f*wire}}
 """
 
 
-def _printed(log, names):
-    values = {}
-    for line in log.splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0] in names:
-            values[parts[0]] = float(parts[1])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise FitError(f"not printed: {missing}")
-    return values
-
-
 def pump_static(header, netlist, folder, vdd):
     """Up and down currents over 0 to vdd at three codes, the taps and the preset resistance."""
     sweep = np.round(np.arange(0.0, vdd + 1e-9, 0.025), 4)
@@ -141,7 +129,7 @@ def pump_static(header, netlist, folder, vdd):
         deck.write_text("\n".join(lines) + "\n")
         log = sim.ngspice(deck, folder)
         if code == NOMINAL_CODE:
-            taps = _printed(log, ["v(vlo)", "v(vmid)", "v(vhi)"])
+            taps = sim.printed(log, ["v(vlo)", "v(vmid)", "v(vhi)"], FitError)
         for state in ("up", "dn"):
             data = np.loadtxt(folder / f"fit_dc_{code}_{state}.txt", ndmin=2)
             if data.shape[0] != sweep.size or not np.allclose(data[:, 0], sweep, atol=1e-6):
@@ -163,7 +151,7 @@ def pump_static(header, netlist, folder, vdd):
     deck.write_text("\n".join(lines) + "\n")
     log = sim.ngspice(deck, folder)
     names = [f"{n}_{s}" for n in ("prelo", "premid", "prehi") for s in ("p", "m")]
-    volts = _printed(log, names)
+    volts = sim.printed(log, names, FitError)
     preset = max((volts[f"{n}_p"] - volts[f"{n}_m"]) / 4e-6 for n in ("prelo", "premid", "prehi"))
     if not 0 < preset < 1e4:
         raise FitError(f"preset switch resistance {preset} ohm")
@@ -175,7 +163,7 @@ def pump_static(header, netlist, folder, vdd):
              "ac lin 1 100meg 100meg", "let branch = real(i(vvc))", "print branch", ".endc", ".end"]
     deck = folder / "fit_filter.sp"
     deck.write_text("\n".join(lines) + "\n")
-    branch = abs(_printed(sim.ngspice(deck, folder), ["branch"])["branch"])
+    branch = abs(sim.printed(sim.ngspice(deck, folder), ["branch"], FitError)["branch"])
     if branch <= 0:
         raise FitError("no conductance through the filter branch")
     return sweep, currents, [taps["v(vlo)"], taps["v(vmid)"], taps["v(vhi)"]], preset, 1 / branch
@@ -272,11 +260,11 @@ Vprehi pre_hi 0 0
     offsets, charges = np.array(offsets), np.array(charges)
     zero = 2
     reset = min(up_fall[zero], dn_fall[zero]) - max(up_rise[zero], dn_rise[zero])
-    lead = offsets < -1e-12
+    ahead = offsets < -1e-12
     lag = offsets > 1e-12
     # ref ahead of div (offset < 0 here) gives up and charge into vctrl
-    gain_up = float(np.polyfit(-offsets[lead | (np.arange(cycles) == zero)],
-                               charges[lead | (np.arange(cycles) == zero)], 1)[0])
+    gain_up = float(np.polyfit(-offsets[ahead | (np.arange(cycles) == zero)],
+                               charges[ahead | (np.arange(cycles) == zero)], 1)[0])
     gain_dn = float(-np.polyfit(offsets[lag | (np.arange(cycles) == zero)],
                                 charges[lag | (np.arange(cycles) == zero)], 1)[0])
     offset_charge = float(np.polyval(np.polyfit(offsets, charges, 1), 0.0))

@@ -110,6 +110,19 @@ def ngspice(deck, folder, timeout=None):
     return text
 
 
+def printed(log, names, error=SimulationError):
+    """{name: value} of 'name = value' lines that a run printed; a missing name raises error."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 2 and parts[0] in names:
+            values[parts[0]] = float(parts[1])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise error(f"not printed: {missing}")
+    return values
+
+
 def run_deck(deck, corner_name=None, name=None):
     """Run a plain bench deck standalone with the corner header in front of it."""
     deck = Path(deck).resolve()
