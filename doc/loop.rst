@@ -59,8 +59,10 @@ A separate stage with the transistor ring and no buffer was not run.
 Loop bench
 ----------
 
-``benches/loop.py`` runs ``spice/mbatspc.sp`` whole, at N = 10 (2.5 GHz) with
-the pump at code 5. We chose N = 10 because the cost of a step sets the run
+``benches/loop.py`` runs ``spice/mbatspc.sp`` whole, at N = 10 (2.5 GHz), with
+the pump code chosen by the controller's trim rule from the gain that its own
+open-loop pair measures (``mbatspc/trim.py``), and a 2 ps maximum step
+(``doc/run_time.rst``). We chose N = 10 because the cost of a step sets the run
 time (``doc/run_time.rst``) and the lowest ratio has the fewest ring edges per
 reference cycle. The reference comes from a pulse with 20 ps edges through
 1 kOhm and a pair of inverters, and ``clk_out`` drives 20 fF.
@@ -72,6 +74,8 @@ The bench works in three steps:
 2. Two open-loop runs of the very same deck (the detector held off) read the
    ring's frequency with vctrl and C1 preset at the guess and 4 mV above it.
    The preset is interpolated from the two, and so are the divided edge times.
+   Their difference gives the ring's gain, from which the trim rule picks the
+   pump code, as the controller does from its two counts.
 3. The lock run starts from that preset, enables the detector after a
    divided edge, and places the first reference edge 100 ps ahead of the next
    one. It runs 50 reference cycles and prints ``lock_error_ps``, the largest
@@ -81,13 +85,20 @@ Phase error is the time of a divided rising edge at the detector's ``div``
 pin less that of its reference edge at the ``ref`` pin, both at vdd/2
 (``mbatspc.measure``), so it is positive when the divided clock lags.
 
-In the CI run of commit 83c8648 (2026-12-22) the bench chose band 4, preset
-vctrl and C1 at 0.3490 V (the ring read 2.5144 GHz open loop at the first
-guess from the ring bench), started with a phase error of 100.7 ps and ended with
-``lock_error_ps`` = 10.82 against the 20 ps limit. The error crosses zero about
-17 cycles after the step, reaches -15.9 ps near cycle 30 and then decays
-slowly (-8.3 ps at cycle 50), which is the tail of the filter zero with a
-preset a fraction of a millivolt from the closed-loop vctrl. The plot in
+In the CI run of commit 83c8648 (2026-12-22, wire = 1, pump code 5, 1 ps
+step) the bench chose band 4, preset vctrl and C1 at 0.3490 V, started with a
+phase error of 100.7 ps and ended with ``lock_error_ps`` = 10.82 against the
+20 ps limit.
+
+In the CI run of commit b3012c2 (2026-12-22, wire = 2 at every net, 2 ps step)
+it chose band 4 and preset vctrl and C1 at 0.3830 V (the ring read
+2.5019 GHz open loop there). The open-loop pair gave 2.10 GHz/V, a count
+difference of 86.0 for the controller's two 512-cycle counts, and the trim rule
+chose code 2. The loop started at 100.2 ps and ended with ``lock_error_ps`` =
+13.97. The error crosses zero about 21 cycles after the step, reaches its
+far-side peak of -14.9 ps near cycle 35 and decays slowly after it (-11.4 ps at
+cycle 50), which is the tail of the filter zero; doc/model.rst gives the cause
+of that tail (C1 preset about 0.2 mV from its value in lock). The plot in
 ``doc/plots/lock_tt.png`` was made from that run's ``lock.csv`` by
 ``python3 -m mbatspc.plot_lock``.
 

@@ -123,12 +123,50 @@ step, about 0.22 µs.
      - about 7 min
 
 The whole CI run (``.ci/run`` on a clean clone of commit 83c8648, 2026-12-22,
-8 cores) took 3304 s of wall time. ``signoff run`` runs the bench and corner
-jobs side by side, and the loop bench sets the length: 3221 s in all, of which
-2678 s was the lock run (0.22 µs simulated), with the ring bench's band choice
-and the two open-loop runs before it. The osc bench took 593 to 759 s a corner
-and the divider bench about 16 minutes at tt. The run is over the 30 minute
-aim and well inside the 120 minute limit.
+8 cores) took 3304 s of wall time, with the loop bench at a 1 ps step setting
+the length (3221 s, 2678 s of it the lock run).
+
+The next whole CI run (clean clone of commit b3012c2, 2026-12-22, 8 cores,
+wire = 2) took 1727 s of wall time, with the model and logic benches added and
+the loop bench at a 2 ps step. Each bench's own time, as it printed it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss (s)
+     - ff (s)
+   * - loop (whole, 1309 s the lock run)
+     - 1563
+     -
+     -
+   * - divider (five grid inputs)
+     - 1264
+     - 1117
+     - 1457
+   * - model (16 ring bands, pump, PFD, fit, model runs)
+     - 753
+     - 763
+     - 711
+   * - osc
+     - 521
+     - 668
+     - 483
+   * - divider_ends
+     - 471
+     - 463
+     - 474
+   * - logic (no corner)
+     - 447
+     -
+     -
+
+All these ran side by side, with a load of 6 to 14 on 8 cores. A submission
+of the same tree before it failed in CI after 4359 s; what failed there was
+not printed in the part of its output that could be read, and the run on a
+clean clone above, on this 8-core machine, passed. The run's total CPU time was
+not recorded; a machine with fewer cores would take longer in proportion.
 
 A 2 ps step
 -----------

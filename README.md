@@ -46,22 +46,25 @@ The noise budget, the mismatch runs, the split lock runs (lockc), the agreement 
 
 ## Results
 
-No whole CI run has been made of this tree yet. The figures below come from single bench runs on 2026-12-22 with doubled wire loads (wire = 2), each named by its command, and are not yet signed off. The limits are the specification's.
+The figures below are from one whole run of `.ci/run` on a clean clone of commit b3012c2 (2026-12-22, this machine's 8 cores, empty HOME, wall time 1727 s), with doubled wire loads (wire = 2) at every corner. It ended `SIGNOFF OPEN`: every row that was run is met, and the rest stand in `signoff/pending`. The limits are the specification's.
 
 | Row | Figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
-| bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.38, 5.52 | 5.43, 5.69 | 5.52, 5.52 | model (`benches/model.py`) |
-| peaking | model.peaking_db | < 1.5 dB | 0.42 | 0.88 | 0.57 | model |
+| fout_low, fout_high | osc.fmin_ghz, fmax_ghz | ≤ 2.5, ≥ 4.5 GHz | 1.49, 6.63 | 1.03, 5.29 | 2.26, 8.06 | schematic, ring with its bias and loop loads |
+| band_overlap | osc.overlap_min_pct | ≥ 15 % | 58.5 | 44.0 | 70.6 | schematic |
+| prescaler_fmax, prescaler_fmin | prescaler.fmax_ghz, fmin_ghz | ≥ 5.5, ≤ 2 GHz | 15.25, 0.5 | 10.75, 0.5 | 21.56, 0.5 | schematic, driven by the ring's output stage |
+| divide_ratios | divider.ratios_ok | ≥ 115 | 115 | 115 | 115 | schematic |
+| divide_ends (own row) | divider_ends.ends_ok | ≥ 46 | 46 | 46 | 46 | schematic, band 0 at 0.20 V and band 15 at 0.50 V |
+| lock_typical | loop.lock_error_ps | ≤ 20 ps | 13.97 (band 4, code 2, 2 ps step) | | | schematic, whole loop |
+| power | power.total_mw | ≤ 20 mW | 2.83 at 4.5 GHz | | | schematic, 1 ps step |
+| bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.38, 5.52 | 5.43, 5.69 | 5.52, 5.52 | model fitted at the corner |
+| peaking | model.peaking_db | ≤ 1.5 dB | 0.42 | 0.87 | 0.57 | model |
 | lock_time | model.lock_us | ≤ 15 µs | 12.07 | 12.07 | 12.35 | model with the RTL |
 | monitor_detect | model.detect_us | ≤ 3 µs | 1.43 | 2.45 | 1.14 | model with the RTL |
 | monitor_quiet | model.false_flags | 0 | 0 | 0 | 0 | model with the RTL |
-| lock_typical | loop.lock_error_ps | ≤ 20 ps | 13.97 (band 4, code 2, 2 ps step) | | | schematic (`benches/loop.py`) |
-| logic_bench, logic_cases, logic_reset | logic.* | 0, ≥ 8, 0 | 0 failures, 22 cases, 0 unknowns | | | RTL (`benches/logic.py`) |
-| osc rows | osc.fmin_ghz, fmax_ghz, overlap_min_pct | ≤ 2.5, ≥ 4.5, ≥ 15 | 1.49, 6.63, 58.5 | 1.03, 5.29, 44.0 | 2.26, 8.06, 70.6 | schematic |
-| prescaler_fmax | prescaler.fmax_ghz | ≥ 5.5 GHz | 15.25 | 10.75 | 21.56 | schematic |
-| divide_ratios, divide_ends | divider.ratios_ok, divider_ends.ends_ok | 115, 46 | 46 (ends) | 115, 46 | 46 (ends) | schematic |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns | 0, ≥ 8, 0 | 0, 22, 0 | | | RTL |
 
-The rows still open (lockc, agreement, jitter, spur, flow, faults, crossings) are listed in `signoff/pending`.
+The untrimmed static phase that the model bench prints beside these (`static_phase_nominal_ps`, 4.06, 6.89 and 2.43 ps at tt, ss and ff) is the fitted pump's nominal offset only, without mismatch; the stretch row static_phase waits for the mismatch run. Not measured yet: lock_settle, lock_count, lock_sign, jitter, ref_spur, model_peak, model_residual and the flow rows, each listed with its reason in `signoff/pending`.
 
 ## Getting started
 
