@@ -4,7 +4,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all model-lock loop osc prescaler divider pump pfd bias_noise outbuf model logic rtl-check swaps tables \
-	step-cost plots test pytest signoff lock clean
+	step-cost margins lockc agree mismatch noise crossings plots test pytest signoff lock clean
 
 all: model-lock
 
@@ -43,6 +43,26 @@ tables:
 
 step-cost:
 	$(PYTHON) -m mbatspc.step_cost
+
+# split lock and agreement with the transistor top, one corner (about 25 minutes each)
+lockc agree:
+	$(PYTHON) benches/$@.py --corner $(CORNER)
+
+# PFD and pump with mismatch over the fixed seeds: static phase and reference spur
+mismatch:
+	$(PYTHON) -m mbatspc.mismatch --corner $(CORNER) --jobs 2
+
+# the jitter estimate at 4.5 GHz by source, with its plot
+noise:
+	$(PYTHON) -m mbatspc.noise --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the corners (about an hour; never in CI)
+crossings:
+	$(PYTHON) -m mbatspc.crossings --jobs 2
+
+# every transistor row at wire = 1 beside wire = 2, into doc/margins.rst (hours; never in CI)
+margins:
+	$(PYTHON) -m mbatspc.margins --jobs 4
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -241,6 +241,7 @@ def main():
         print(f"power_mw = {power:.4f}")
     print(f"reset_faults = {reset_faults}")
     print(f"run_s = {time.time() - began_all:.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -469,6 +469,7 @@ def main():
     print(f"cases = {len(runs)}")
     print(f"reset_unknowns = {unknowns}")
     print(f"run_s = {time.time() - start:.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 1 if broken else 0
 
 

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mbatspc import fit as fitting  # noqa: E402
-from mbatspc import model, sim  # noqa: E402
+from mbatspc import mismatch, model, noise, ring, sim  # noqa: E402
 from mbatspc.measure import MeasureError  # noqa: E402
 from mbatspc.waves import WaveError  # noqa: E402
 
@@ -315,15 +315,23 @@ def main():
         figures["false_flags"] = false_flags
         figures["static_phase_nominal_ps"] = static * 1e12
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"run_s = {time.time() - started:.0f}")
+    # PFD and pump with mismatch at every corner; the jitter estimate at the typical
+    # corner only, where the specification sets it
+    say = lambda line: print(line, flush=True)  # noqa: E731
+    figures.update(mismatch.run(fit, entry, min(args.jobs, 2), log=say))
+    if entry["name"] == "tt":
+        figures.update(noise.budget(fit, entry, min(args.jobs, 2), log=say))
+    else:
+        print("# noise budget: run at tt only, where the jitter row is set")
+
+    sim.print_figures(figures, started)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model.ModelError, fitting.FitError, sim.SimulationError, MeasureError, WaveError) as error:
+    except (BenchError, model.ModelError, fitting.FitError, sim.SimulationError, MeasureError, WaveError,
+            mismatch.MismatchError, noise.NoiseError, ring.RingError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

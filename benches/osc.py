@@ -83,6 +83,7 @@ def main():
     print(f"power_mw = {nearest['power'] * 1e3:.4f}")
     print(f"power_ghz = {nearest['frequency'] / 1e9:.4f}")
     print(f"run_s = {time.time() - start:.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 0
 
 

@@ -50,13 +50,7 @@ def deck_text(header, netlist, entry, ref_rises, div_rises, en_low, stop, waves)
 .options method=trap reltol=1e-4 rshunt=1e14
 
 * counter-style driver for div and en
-.subckt bench_drv a y vdd vss
-Np1 x a vdd vdd pmos_rvt l=20n nfin=1
-Nn1 x a vss vss nmos_rvt l=20n nfin=1
-Np2 y x vdd vdd pmos_rvt l=20n nfin=2
-Nn2 y x vss vss nmos_rvt l=20n nfin=2
-Cw_x x vss {{0.15f*wire}}
-.ends bench_drv
+{sim.driver("bench_drv")}
 
 * pump switch gates: 6 + 6 fins, 0.5 fF over a full swing
 .subckt bench_switch g vdd vss mid

@@ -54,6 +54,7 @@ def main():
     print(f"clk_out_duty_pct = {output.duty * 100:.2f}")
     print(f"total_mw = {power * 1e3:.4f}")
     print(f"step_ps = {args.step_ps}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

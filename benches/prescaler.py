@@ -184,6 +184,7 @@ def main():
     print(f"fmin_ghz = {fmin:.3f}")
     if sweep.power:
         print(f"power_mw = {max(sweep.power.values()):.4f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

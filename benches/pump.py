@@ -201,13 +201,7 @@ def pulse_deck(header, netlist, vdd):
     ups = [(start, up) for start, up, _ in PULSES.values()]
     dns = [(start, dn) for start, _, dn in PULSES.values() if dn]
     drivers = f"""
-.subckt bench_drv a y vdd vss
-Np1 x a vdd vdd pmos_lvt l=20n nfin=2
-Nn1 x a vss vss nmos_lvt l=20n nfin=2
-Np2 y x vdd vdd pmos_lvt l=20n nfin=4
-Nn2 y x vss vss nmos_lvt l=20n nfin=4
-Cw_x x vss {{0.15f*wire}}
-.ends bench_drv
+{sim.driver("bench_drv", "lvt", (2, 4))}
 Vdrv vddd 0 {{vdd}}
 Vsup supsrc 0 pwl({pwl(pulse_points(vdd, ups))})
 Vsupb supbsrc 0 pwl({pwl(pulse_points(vdd, ups, False))})

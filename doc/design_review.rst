@@ -60,14 +60,18 @@ First review
      - Serious
      - Count ring cycles between divided edges, and take the sign from a pair
        of runs with opposite offsets from one state.
-     - ``lockc`` at every corner. Not built yet.
+     - ``lockc`` at every corner (``benches/lockc.py``). Single runs on
+       2026-12-22 gave count_error 0 and sign_ok 1 at tt, ss and ff, with
+       20 ps offsets (``doc/agreement.rst``).
    * - R6
      - The agreement figures measured the start-up tail, which swamps a 0.4 ps
        comparison.
      - Serious
      - Each side runs twice from one state, with and without the step, and the
        difference is compared.
-     - ``agree`` at every corner. Not built yet.
+     - ``agree`` at every corner (``benches/agree.py``), paired runs from one
+       state in lock. Single runs on 2026-12-22 met both rows at tt, ss and
+       ff, the worst 17.9 % on the residual at ff (``doc/agreement.rst``).
    * - R7
      - Whole-transistor runs of several µs do not fit CI.
      - Serious
@@ -159,7 +163,8 @@ Second review
      - Serious
      - e(k) is the divided edge's shift between the two runs minus the
        reference edge's shift.
-     - ``agree``. Not built yet.
+     - ``agree``. e(k) starts at -20 ps in every run
+       (``mbatspc/paired.py``, ``tests/test_paired.py``).
    * - S4
      - With no reference from power-up the divider may be held in reset by a
        wait that the missing reference times, so nothing can flag it.
@@ -262,8 +267,9 @@ Review of the first loop
      - The loop bench takes the code from the gain that its own open-loop
        pair measures, by the controller's trim rule (``mbatspc/trim.py``), and
        prints it. The model fits each band's S-shaped curve as a cubic.
-     - ``loop.icp_code`` and ``loop.kvco_ghz_per_v`` in CI, and the model
-       bench's ``code_n10`` and ``code_n18``.
+     - ``loop.icp_code`` and ``loop.kvco_ghz_per_v`` in CI, the model
+       bench's ``code_n10`` and ``code_n18``, and ``icp_code`` of the lockc
+       and agree benches (2, 4 and 0 at tt, ss and ff).
    * - L5
      - The ring's bias path set its noise, about 11 ps of in-loop jitter
        against the ring devices' 0.8 ps.
@@ -272,10 +278,13 @@ Review of the first loop
        by a start-up pulse for about 1 µs), and the vctrl branch mirrors by 5
        instead of 14 (``spice/vco.sp``, ``doc/bias_noise.rst``).
      - ``benches/bias_noise.py``: 11.4 ps before, 1.05 ps after at tt and
-       0.97 ps at ss (estimates, 2026-12-22). That is still above the ring
-       devices' 0.8 ps, so this item stays open. Separate heads for the fixed
-       and vctrl branches, with the fixed head's gate filtered too, are the
-       next step. ``model.jitter_ps`` is pending with the noise budget.
+       0.97 ps at ss (estimates, 2026-12-22, first-order loop). The noise
+       budget (``mbatspc/noise.py``, ``doc/noise.rst``) shapes it with the
+       fitted loop and gives 1.38 ps for the bias path against 0.75 ps for
+       the ring's own devices, 1.88 ps in all at tt (an estimate, under the
+       4 ps row). The bias path is still the largest line, so this item stays
+       open. Separate heads for the fixed and vctrl branches, with the fixed
+       head's gate filtered too, are the next step.
    * - L6
      - The transistor loop crossed zero sooner and overshot more
        (-16.1 ps) than a linear loop from its static figures (-11.5 ps).
@@ -288,4 +297,51 @@ Review of the first loop
        does not fit (-2.9 ps at cycle 40). The pump's charge per unit phase
        error is within 0.4 % of its DC current.
      - ``benches/model.py --preset-study`` (not run since the study scripts
-       it repeats) and the paired agreement runs, which are pending.
+       it repeats) and the paired agreement runs of ``benches/agree.py``. The
+       agree bench also shifts the fitted ring curve to the transistor top's
+       own open-loop pair and scales the pump to its charge per phase error.
+       Model and transistors agree within 0.2 ps up to k = 30 at every
+       corner, and the transistors then stay 0.4 to 0.5 ps higher, whose
+       cause is not found yet. Peak and residual errors are 5.0 and 14.3 % at
+       tt, 0.4 and 5.8 % at ss, and 15.0 and 17.9 % at ff (single runs,
+       2026-12-22).
+
+Findings of the crossing and mismatch runs
+------------------------------------------
+
+These come from the project's own runs on 2026-12-22 (``python3 -m
+mbatspc.crossings`` and ``python3 -m mbatspc.mismatch``), not from a review of
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With 10 mV drawn on every device, the untrimmed static phase reaches 40,
+       71 and 83 ps at ss, tt and ff (worst of ten seeds), against the 10 ps
+       stretch figure. The pump's mirrors set it.
+     - Stretch
+     - None yet. Longer mirror devices at a lower gm/ID, or a shorter reset
+       pulse.
+     - ``model.static_phase_ps`` at every corner (``doc/mismatch.rst``).
+   * - M2
+     - At ss transistors, -40 °C and 0.665 V, the first divided period after
+       reset release at N = 9 and 6.22 GHz is 11.16 input periods, so
+       ``divider_ends`` reads 45 of 46 there.
+     - Minor
+     - None yet. Release ``rst_n`` through a flop on pout's falling edge.
+     - ``python3 -m mbatspc.crossings`` (``doc/crossings.rst``), listed in
+       ``signoff/pending``.
+   * - M3
+     - At ss transistors with passives 20 % low, band 15 tunes 11.6 % (plan
+       12 %) and the pump's up and down differ by 6.2 % at code 15 and 0.50 V.
+       The band overlap stays 42.8 % and no ratio is lost.
+     - Minor
+     - None yet. More pump source fins, and a larger vctrl share in the ring.
+     - ``python3 -m mbatspc.crossings``, listed in ``signoff/pending``.

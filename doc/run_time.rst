@@ -201,3 +201,87 @@ The frequency moves by 0.02 % and the power not at all, so the 2 ps step also
 serves at 4.5 GHz for frequency and power. The signed-off power row still runs
 at 1 ps. The two runs shared the machine with other jobs, so the times carry
 the load of that moment.
+
+Split lock, agreement and model runs
+------------------------------------
+
+The lockc and agree benches each fit only what their runs need (the ring bands
+around the N = 10 lock point, the pump and the detector) and run the whole
+transistor top at a 2 ps step, two runs side by side. Single runs on
+2026-12-22 (``python3 benches/lockc.py --corner C --jobs 2`` and the same for
+``agree.py``, wire = 2, no other load on the machine beyond the other benches
+being designed) took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss (s)
+     - ff (s)
+   * - lockc (settling run 661 to 672 s, offset runs 265 to 286 s)
+     - 1207
+     - 1349
+     - 1338
+   * - agree (each transistor run 1290 to 1380 s of analysis)
+     - 1602
+     - 1733
+     - 1802
+
+The model bench now also runs the mismatch of the detector and pump at every
+corner (ten seeds, 676 s at ss with two processes) and the noise budget at tt
+(376 s with two processes, fit excluded). Their bench time-outs (90 minutes
+for model and lockc, 110 for agree) leave room for the load of a whole CI run,
+in which every bench and corner runs side by side.
+
+Longer steps on the whole top
+-----------------------------
+
+To shorten the agree runs we ran the agree bench at tt with maximum steps of
+3 and 4 ps (``benches/agree.py --corner tt --step-ps 3`` and ``--step-ps 4``,
+2026-12-22, wire = 2) beside the 2 ps run of ``doc/agreement.rst``, and one
+20 ns open-loop run of the whole top at tt at each step under
+``/usr/bin/time``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Open-loop run, CPU (s)
+     - Largest change of the transistors' e(k) against 2 ps (ps)
+     - transistors_residual_ps
+     - peak_error_pct, residual_error_pct
+   * - 2 ps
+     - 124
+     -
+     - 1.894
+     - 4.96, 14.26
+   * - 3 ps
+     - 89
+     - 0.08
+     - 1.926
+     - 6.75, 15.84
+   * - 4 ps
+     - 73
+     - 0.17
+     - 1.734
+     - 1.52, 6.62
+
+At tt both longer steps pass the 0.3 ps test of the plan. At ff, though, the
+3 ps plain run stopped 54 ns in with "timestep too small" at the reference
+driver, so every whole-top run keeps 2 ps (``--step-ps`` stays for such
+trials). The residual moves by up to 8 % of itself between steps that all
+pass that test, which is worth keeping in mind beside the 20 % limit of the
+agreement rows.
+
+Oversubscription costs wall time, not CPU
+-----------------------------------------
+
+signoff gives each bench one core and starts as many benches as there are
+cores, while lockc, agree and model run two or three ngspice processes each,
+so a whole CI run keeps 10 to 20 processes on 8 cores. Twelve copies of a
+10 ns open-loop run of the whole top side by side on the 8 cores each used
+68 to 71 s of CPU against 68 s alone (2026-12-22), and took 96 to 110 s of
+wall time. The CPU work does not grow with the load, so the CI wall time is
+set by the sum of the benches' CPU time over the cores, and each bench now
+prints its own as ``cpu_s`` (its process and every ngspice run it waited for).

@@ -203,13 +203,7 @@ def detector_pump(header, netlist, folder, vdd, vctrl, code=NOMINAL_CODE):
     div_rises = [r + o - 10e-12 for r, o in zip(ref_rises, PFD_OFFSETS)]
     stop = ref_rises[-1] + PFD_PERIOD
     extra = f"""
-.subckt fit_drv a y vdd vss
-Np1 x a vdd vdd pmos_rvt l=20n nfin=1
-Nn1 x a vss vss nmos_rvt l=20n nfin=1
-Np2 y x vdd vdd pmos_rvt l=20n nfin=2
-Nn2 y x vss vss nmos_rvt l=20n nfin=2
-Cw_x x vss {{0.15f*wire}}
-.ends fit_drv
+{sim.driver("fit_drv")}
 Vpfd vddf 0 {{vdd}}
 Vref refsrc 0 pwl({_clock_pwl(ref_rises, vdd)})
 Rref refsrc refpin {{1k*rscale}}

@@ -435,15 +435,7 @@ def run(fit, mode, tstop, *, reference=None, rst_release=20e-9, writes=(), offse
     folder = Path(folder) if folder else Path(base) / "runs" / f"{name}_{os.getpid()}_{next(_runs)}"
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Each run keeps its own copy of the header and cells: runs side by side, in this
-    # process or another, must never read a file that one of them is rewriting.
-    if os.environ.get("SIGNOFF_HEADER"):
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        header, netlist = folder / "header.spice", folder / "cells.spice"
-        header.write_text(sim.header_text(entry))
-        netlist.write_text("".join((sim.ROOT / "spice" / f"{leaf}.sp").read_text() + "\n" for leaf in sim.LEAVES
-                                   if (sim.ROOT / "spice" / f"{leaf}.sp").exists()))
+    header, netlist = run_cells(entry, folder)
 
     (folder / "fit.sp").write_text(fit_text(fit, phase0))
     (folder / "control.sp").write_text(control_text(folder, fit, mode, reference, tstop, rst_release,
@@ -466,6 +458,29 @@ def run(fit, mode, tstop, *, reference=None, rst_release=20e-9, writes=(), offse
         "rusage all",
         ".endc", ".end", ""]))
 
+    reversals = launch(folder, deck, osdi, "model run")
+    result = read_run(folder, digital, vectors)
+    result.reversals = reversals
+    return result
+
+
+def run_cells(entry, folder):
+    """The header and cells for a run in folder: signoff's own, or copies written there.
+
+    Each run keeps its own copy: runs side by side, in this process or another, must
+    never read a file that one of them is rewriting."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(sim.header_text(entry))
+    netlist.write_text("".join((sim.ROOT / "spice" / f"{leaf}.sp").read_text() + "\n" for leaf in sim.LEAVES
+                               if (sim.ROOT / "spice" / f"{leaf}.sp").exists()))
+    return header, netlist
+
+
+def launch(folder, deck, osdi, label):
+    """Run deck in folder with the ring's OSDI model loaded, wait for a free slot first, and
+    return the d_cosim time reversals. A failed or garbled run raises ModelError."""
     init = folder / "spiceinit"
     init.mkdir(exist_ok=True)
     (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {sim.OSDI}\nosdi {osdi}\n")
@@ -491,11 +506,8 @@ def run(fit, mode, tstop, *, reference=None, rst_release=20e-9, writes=(), offse
     if reversals and max(reversals) > MAX_REVERSAL:
         bad.append(f"d_cosim time reversal of {max(reversals) * 1e12:.1f} ps")
     if done.returncode != 0 or bad or "Total analysis time" not in text:
-        raise ModelError(f"model run {folder.name}: ngspice exit {done.returncode}; {bad[:3]}; see {log}")
-
-    result = read_run(folder, digital, vectors)
-    result.reversals = reversals
-    return result
+        raise ModelError(f"{label} {folder.name}: ngspice exit {done.returncode}; {bad[:3]}; see {log}")
+    return reversals
 
 
 def read_run(folder, digital=None, vectors=None):

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -50,6 +51,34 @@ def header_text(entry):
              f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry["params"].items()]
     return "\n".join(lines) + "\n"
+
+
+def driver(name, vt="rvt", fins=(1, 2)):
+    """A two-inverter clock driver, the shape of the counter's and the PFD's output
+    stages, as a subcircuit for the benches' pin drivers."""
+    first, second = fins
+    return f""".subckt {name} a y vdd vss
+Np1 x a vdd vdd pmos_{vt} l=20n nfin={first}
+Nn1 x a vss vss nmos_{vt} l=20n nfin={first}
+Np2 y x vdd vdd pmos_{vt} l=20n nfin={second}
+Nn2 y x vss vss nmos_{vt} l=20n nfin={second}
+Cw_x x vss {{0.15f*wire}}
+.ends {name}"""
+
+
+def print_figures(figures, started):
+    """A bench's figures as 'name = value' lines, then its run time since started."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"run_s = {time.time() - started:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for (the ngspice runs)."""
+    import resource
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def spiceinit_text():

@@ -42,7 +42,7 @@ From reset the controller enables the bias, ring and divider, holds vctrl and C1
 | Controller | `rtl/mbatspc_ctrl.sv` and one file a module | ref_clk div_out rst_n addr wdata write rdata en div_rst_n pfd_en cal calb pre_lo pre_mid pre_hi band icp p s lock cal_fail ref_lost mon_flag |
 | Model | `model/loop.sp`, `model/ring_phase.va`, `model/mbatspc_cosim.sv`, fitted by `mbatspc/fit.py` | the whole loop with the controller inside through d_cosim |
 
-The noise budget, the mismatch runs, the split lock runs (lockc), the agreement bench and the controller's OpenROAD flow are not built yet. `signoff/pending` lists every row and part that is still open.
+The split lock runs (`benches/lockc.py`) and the agreement bench (`benches/agree.py`) hold the whole transistor top against the model at every corner, the noise budget (`mbatspc/noise.py`) estimates the jitter by source, and the mismatch run (`mbatspc/mismatch.py`) gives the static phase and the reference spur. The controller's OpenROAD flow and the four faults are not built yet. `signoff/pending` lists every row and part that is still open.
 
 ## Results
 
@@ -64,7 +64,20 @@ The figures below are from one whole run of `.ci/run` on a clean clone of commit
 | monitor_quiet | model.false_flags | 0 | 0 | 0 | 0 | model with the RTL |
 | logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns | 0, ≥ 8, 0 | 0, 22, 0 | | | RTL |
 
-The untrimmed static phase that the model bench prints beside these (`static_phase_nominal_ps`, 4.06, 6.89 and 2.43 ps at tt, ss and ff) is the fitted pump's nominal offset only, without mismatch; the stretch row static_phase waits for the mismatch run. Not measured yet: lock_settle, lock_count, lock_sign, jitter, ref_spur, model_peak, model_residual and the flow rows, each listed with its reason in `signoff/pending`.
+Rows added after that run, from single bench runs on 2026-12-22 (wire = 2), not yet from a whole CI run:
+
+| Row | Figure | Limit | tt | ss | ff | From |
+|---|---|---|---|---|---|---|
+| lock_settle | lockc.lock_error_ps | ≤ 20 ps | 7.17 | 6.92 | 6.90 | fitted ring and divider with the transistor PFD, pump, filter and bias |
+| lock_count, lock_sign | lockc.count_error, sign_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic top, ten cycles from lock with ±20 ps |
+| model_peak, model_residual | agree.peak_error_pct, residual_error_pct | ≤ 20 % | 5.0, 14.3 | 0.4, 5.8 | 15.0, 17.9 | model against the schematic top, 20 ps step |
+| jitter | model.jitter_ps | ≤ 4 ps (stretch 3) | 1.88 (an estimate) | | | noise budget on the fitted loop |
+| ref_spur | model.spur_dbc | ≤ -35 dBc at ss | -84.6 | -90.6 | -83.1 | schematic PFD and pump, ten mismatch seeds |
+| static_phase (stretch) | model.static_phase_ps | ≤ 10 ps | 71.3 | 40.0 | 83.4 | the same runs, worst seed: not met |
+
+![Phase noise by source at 4.5 GHz, tt, an estimate](doc/plots/phase_noise_tt.png)
+
+The model bench also prints `static_phase_nominal_ps` (4.06, 6.89 and 2.43 ps at tt, ss and ff in the CI run), the fitted pump's nominal offset without mismatch. Not measured yet: the flow rows, listed with their reason in `signoff/pending`.
 
 ## Getting started
 
@@ -80,7 +93,7 @@ and the tests (the known-answer tests, lint, synthesis and the reset test of the
 
 `make test` is the command that CI runs (`.ci/run`). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every miss is on the pending list, which is the state of the project today.
 
-Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`, `make bias_noise`, `make model`), run the whole transistor lock transient with its plot (`make loop`, about an hour), check and exercise the controller (`make rtl-check`, `make logic`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
+Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`, `make bias_noise`, `make model`), run the whole transistor lock transient with its plot (`make loop`, about half an hour), the split lock and agreement runs (`make lockc`, `make agree`), the mismatch run (`make mismatch`) and the noise budget (`make noise`), and, outside CI, the crossings (`make crossings`) and the wire-load margins (`make margins`), check and exercise the controller (`make rtl-check`, `make logic`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
 
 ## Documents
 
@@ -88,6 +101,11 @@ Other targets run one bench at one corner while designing (`make osc CORNER=ss`,
 |---|---|
 | `doc/registers.rst` | the controller's ports, register map and start-up sequence |
 | `doc/model.rst` | the behavioural model, its fit and its figures |
+| `doc/agreement.rst` | the split lock runs and the model against the transistor top |
+| `doc/noise.rst` | the jitter estimate at 4.5 GHz by source |
+| `doc/mismatch.rst` | static phase and reference spur with mismatch |
+| `doc/crossings.rst` | each block's shortest bench at the crossings of the corners |
+| `doc/margins.rst` | each transistor row at the estimated wire loads beside the doubled ones, with the margin left (generated by `make margins`) |
 | `doc/bias_noise.rst` | noise of the ring's bias path before and after its filter, and the bench that measures it |
 | `doc/design_review.rst` | findings of the plan's reviews, with fixes and covering tests |
 | `doc/failures.rst` | every design failure met, with its cause and fix |
