@@ -380,9 +380,15 @@ def control_text(folder, fit, mode, reference, tstop, rst_release, writes, offse
     else:
         inputs = " ".join(reversed(COSIM_IN))
         outputs = " ".join(list(reversed(COSIM_OUT[:32])) + list(reversed(COSIM_OUT[32:])))
+        # ngspice lowercases sim_args, so the image is named from the run folder (ngspice's
+        # working folder) by a link whose name has no capitals, wherever the tree lies
+        link = folder / "controller.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(Path(vvp).resolve())
         lines += ["* controller RTL through Icarus",
                   f"actrl [{inputs}] [{outputs}] controller",
-                  f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10e-12 queue_size=256']
+                  '.model controller d_cosim simulation="ivlng" sim_args=["controller.vvp"] delay=10e-12 '
+                  'queue_size=256']
 
     # fault knobs: oscillator offset and an opened pump, each a list of (time, value)
     lines.append(f"voffset offset 0 pwl({_steps(offset, 0.0)})")
