@@ -77,9 +77,11 @@ First review
      - Serious
      - The cost of a step was measured first (``doc/run_time.rst``), and the
        loop bench is preset from the ring's own frequency in that very deck so
-       that about 0.2 µs settles it.
-     - ``loop`` at tt in CI, with its run time in the CI log and in
-       ``doc/run_time.rst``.
+       that about 0.2 µs settles it. The whole-top runs of loop, lockc and
+       agree step at 2 ps (3 ps stopped at ff), each bench prints its CPU
+       time, and the mismatch steps at 2 ps. The whole CI run took 5003 s.
+     - ``loop``, ``lockc`` and ``agree`` in CI, with their run and CPU times
+       in the CI log and in ``doc/run_time.rst``.
    * - R8
      - Calibration counted while C1 charged through the preset switch, so the
        gain read low by 10 to 27 %.

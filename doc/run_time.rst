@@ -285,3 +285,62 @@ so a whole CI run keeps 10 to 20 processes on 8 cores. Twelve copies of a
 wall time. The CPU work does not grow with the load, so the CI wall time is
 set by the sum of the benches' CPU time over the cores, and each bench now
 prints its own as ``cpu_s`` (its process and every ngspice run it waited for).
+
+The whole CI run of the split lock, agreement, mismatch and noise work
+(clean clone of commit 39aa0d3, 2026-12-22, 8 cores, nothing else running)
+took 5003 s of wall time and ended ``SIGNOFF OPEN``. Each bench's own wall
+and CPU time as it printed them (``run_s`` or ``wall_s``, and ``cpu_s``;
+the prescaler and power benches print no wall time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt wall / CPU (s)
+     - ss wall / CPU (s)
+     - ff wall / CPU (s)
+   * - osc
+     - 627 / 521
+     - 772 / 629
+     - 574 / 487
+   * - prescaler
+     - - / 125
+     - - / 107
+     - - / 145
+   * - divider
+     - 1382 / 1072
+     - 1143 / 924
+     - 1953 / 1371
+   * - divider_ends
+     - 995 / 557
+     - 737 / 515
+     - 623 / 542
+   * - loop
+     - 2321 / 1703
+     -
+     -
+   * - power
+     - - / 534
+     -
+     -
+   * - model
+     - 2519 / 2942
+     - 1961 / 2275
+     - 1890 / 2151
+   * - lockc
+     - 1359 / 1830
+     - 1918 / 2161
+     - 1853 / 2228
+   * - agree
+     - 2719 / 3998
+     - 2635 / 3974
+     - 2548 / 4092
+   * - logic
+     - 533 / 606
+     -
+     -
+
+The benches' CPU times add up to 
+35489 s, so the 8 cores were busy for
+most of the run; the agree runs, which signoff starts late in its list, set
+its end.

@@ -46,7 +46,7 @@ The split lock runs (`benches/lockc.py`) and the agreement bench (`benches/agree
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone of commit b3012c2 (2026-12-22, this machine's 8 cores, empty HOME, wall time 1727 s), with doubled wire loads (wire = 2) at every corner. It ended `SIGNOFF OPEN`: every row that was run is met, and the rest stand in `signoff/pending`. The limits are the specification's.
+The figures below are from one whole run of `.ci/run` on a clean clone of commit 39aa0d3 (2026-12-22, this machine's 8 cores, empty HOME, wall time 5003 s), with doubled wire loads (wire = 2) at every corner. It ended `SIGNOFF OPEN`: every row that was run is met, apart from the stretch row static_phase, which gates nothing, and the rest stand in `signoff/pending`. The limits are the specification's. The margins that the doubled loads leave against the loads as estimated are in `doc/margins.rst`.
 
 | Row | Figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
@@ -55,29 +55,24 @@ The figures below are from one whole run of `.ci/run` on a clean clone of commit
 | prescaler_fmax, prescaler_fmin | prescaler.fmax_ghz, fmin_ghz | ≥ 5.5, ≤ 2 GHz | 15.25, 0.5 | 10.75, 0.5 | 21.56, 0.5 | schematic, driven by the ring's output stage |
 | divide_ratios | divider.ratios_ok | ≥ 115 | 115 | 115 | 115 | schematic |
 | divide_ends (own row) | divider_ends.ends_ok | ≥ 46 | 46 | 46 | 46 | schematic, band 0 at 0.20 V and band 15 at 0.50 V |
-| lock_typical | loop.lock_error_ps | ≤ 20 ps | 13.97 (band 4, code 2, 2 ps step) | | | schematic, whole loop |
-| power | power.total_mw | ≤ 20 mW | 2.83 at 4.5 GHz | | | schematic, 1 ps step |
-| bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.38, 5.52 | 5.43, 5.69 | 5.52, 5.52 | model fitted at the corner |
+| lock_typical | loop.lock_error_ps | ≤ 20 ps | 13.97 (2 ps step) |  |  | schematic, whole loop |
+| lock_settle | lockc.lock_error_ps | ≤ 20 ps | 7.17 | 6.92 | 6.96 | fitted ring and divider with the schematic PFD, pump, filter and bias |
+| lock_count, lock_sign | lockc.count_error, sign_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic top, ten cycles from lock with ±20 ps |
+| power | power.total_mw | ≤ 20 mW | 2.83 at 4.5 GHz |  |  | schematic, 1 ps step |
+| bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.38, 5.52 | 5.43, 5.68 | 5.52, 5.52 | model fitted at the corner |
 | peaking | model.peaking_db | ≤ 1.5 dB | 0.42 | 0.87 | 0.57 | model |
 | lock_time | model.lock_us | ≤ 15 µs | 12.07 | 12.07 | 12.35 | model with the RTL |
 | monitor_detect | model.detect_us | ≤ 3 µs | 1.43 | 2.45 | 1.14 | model with the RTL |
 | monitor_quiet | model.false_flags | 0 | 0 | 0 | 0 | model with the RTL |
-| logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns | 0, ≥ 8, 0 | 0, 22, 0 | | | RTL |
-
-Rows added after that run, from single bench runs on 2026-12-22 (wire = 2), not yet from a whole CI run:
-
-| Row | Figure | Limit | tt | ss | ff | From |
-|---|---|---|---|---|---|---|
-| lock_settle | lockc.lock_error_ps | ≤ 20 ps | 7.17 | 6.92 | 6.90 | fitted ring and divider with the transistor PFD, pump, filter and bias |
-| lock_count, lock_sign | lockc.count_error, sign_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic top, ten cycles from lock with ±20 ps |
-| model_peak, model_residual | agree.peak_error_pct, residual_error_pct | ≤ 20 % | 5.0, 14.3 | 0.4, 5.8 | 15.0, 17.9 | model against the schematic top, 20 ps step |
-| jitter | model.jitter_ps | ≤ 4 ps (stretch 3) | 1.88 (an estimate) | | | noise budget on the fitted loop |
-| ref_spur | model.spur_dbc | ≤ -35 dBc at ss | -84.6 | -90.6 | -83.1 | schematic PFD and pump, ten mismatch seeds |
-| static_phase (stretch) | model.static_phase_ps | ≤ 10 ps | 71.3 | 40.0 | 83.4 | the same runs, worst seed: not met |
+| jitter, jitter_stretch | model.jitter_ps | ≤ 4 ps (stretch 3) | 1.88 (an estimate) |  |  | noise budget on the model fitted at tt |
+| ref_spur | model.spur_dbc | ≤ -35 dBc at ss |  | -90.6 |  | schematic PFD and pump with ten mismatch seeds, the fitted ring's gain |
+| static_phase (stretch) | model.static_phase_ps | ≤ 10 ps | 71.4 | 40.1 | 83.9 | the same mismatch runs, worst seed: not met (printed, gates nothing) |
+| model_peak, model_residual | agree.peak_error_pct, residual_error_pct | ≤ 20 % | 4.96, 14.26 | 1.02, 4.69 | 15.82, 18.57 | model against the schematic top, 20 ps step |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns | 0, ≥ 8, 0 | 0, 22, 0 |  |  | RTL |
 
 ![Phase noise by source at 4.5 GHz, tt, an estimate](doc/plots/phase_noise_tt.png)
 
-The model bench also prints `static_phase_nominal_ps` (4.06, 6.89 and 2.43 ps at tt, ss and ff in the CI run), the fitted pump's nominal offset without mismatch. Not measured yet: the flow rows, listed with their reason in `signoff/pending`.
+The model bench also prints `static_phase_nominal_ps` (4.059, 6.886, 2.428 ps at tt, ss and ff in that run), the fitted pump's nominal offset without mismatch. Not measured yet: the flow rows, listed with their reason in `signoff/pending`.
 
 ## Getting started
 
