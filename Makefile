@@ -4,7 +4,8 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all model-lock loop osc prescaler divider pump pfd bias_noise outbuf model logic rtl-check swaps tables \
-	step-cost margins lockc agree mismatch noise crossings plots test pytest signoff lock clean
+	step-cost margins lockc agree mismatch noise crossings plots flow prescaler-compare datasheet \
+	test pytest signoff lock clean
 
 all: model-lock
 
@@ -63,6 +64,19 @@ crossings:
 # every transistor row at wire = 1 beside wire = 2, into doc/margins.rst (hours; never in CI)
 margins:
 	$(PYTHON) -m mbatspc.margins --jobs 4
+
+# the controller through the stock OpenROAD flow at the slow and fast corners, with its picture
+flow:
+	$(PYTHON) benches/flow.py
+
+# the merged prescaler against the gated-feedback reference on the prescaler bench, every corner
+prescaler-compare:
+	$(PYTHON) benches/prescaler_compare.py --corners tt ss ff
+
+# doc/datasheet.rst from a signoff run's folder: make datasheet RUN_DIR=... RUN_NAME="..."
+RUN_DIR ?= build/signoff/mbatspc
+datasheet:
+	$(PYTHON) -m mbatspc.datasheet $(RUN_DIR) --run-name "$(RUN_NAME)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

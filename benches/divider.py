@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mbatspc import ring, sim  # noqa: E402
+from mbatspc import fractional, ring, sim  # noqa: E402
 from mbatspc.measure import MeasureError, crossings  # noqa: E402
 from mbatspc.waves import WaveError, read_waves  # noqa: E402
 
@@ -28,6 +28,12 @@ SIGNALS = ["v(ck)", "v(dout)", "v(xdut.pout)", "v(xdut.mc)", "i(vdiv)"]
 # maximum step as a fraction of the input period, coarse first
 STEPS_PER_PERIOD = [50, 200]
 BITS = ["p0", "p1", "p2", "p3", "s0", "s1"]
+# fractional mode: one stretch of the modulator's output that holds both -3 and +4,
+# around the lowest and highest integer parts that the registers accept
+FRACTIONAL_GHZ = [3.5625, 5.5]
+FRACTION_WORD = 0xA5C3
+FRACTION_SKIP = 172
+FRACTION_CYCLES = 16
 
 
 def ratio_bits(ratio):
@@ -35,7 +41,12 @@ def ratio_bits(ratio):
     return [(program >> k) & 1 for k in range(4)] + [(swallow >> k) & 1 for k in range(2)]
 
 
-def schedule(period):
+def fractional_ratios():
+    return [int(ratio) for integer in (fractional.INTEGER_MIN, fractional.INTEGER_MAX)
+            for ratio in fractional.ratio_sequence(integer, FRACTION_WORD, FRACTION_CYCLES, FRACTION_SKIP)]
+
+
+def schedule(period, ratios=RATIOS):
     """Times at which each ratio's bits are applied, and the end of the run.
 
     The first load comes at the first counter clock after reset release, so it
@@ -45,25 +56,25 @@ def schedule(period):
     first_load = RELEASE + 2 * period
     starts = [0.0]
     load = first_load
-    for ratio in RATIOS[:-1]:
+    for ratio in ratios[:-1]:
         starts.append(load + ratio * period / 2)
         load += ratio * period
-    return starts, load + (RATIOS[-1] + 3) * period
+    return starts, load + (ratios[-1] + 3) * period
 
 
-def bit_pwl(index, starts, vdd):
-    points = [(0.0, vdd * ratio_bits(RATIOS[0])[index])]
-    for start, ratio in zip(starts[1:], RATIOS[1:]):
+def bit_pwl(index, starts, vdd, ratios=RATIOS):
+    points = [(0.0, vdd * ratio_bits(ratios[0])[index])]
+    for start, ratio in zip(starts[1:], ratios[1:]):
         level = vdd * ratio_bits(ratio)[index]
         points += [(start, points[-1][1]), (start + BIT_EDGE, level)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def deck_text(header, netlist, entry, frequency, starts, stop, waves, pfd, steps):
+def deck_text(header, netlist, entry, frequency, starts, stop, waves, pfd, steps, ratios=RATIOS):
     vdd = entry["vdd"]
     period = 1 / frequency
     edge = min(EDGE_MAX, period / 4)
-    sources = "\n".join(f"V{name} {name} 0 pwl({bit_pwl(k, starts, vdd)})" for k, name in enumerate(BITS))
+    sources = "\n".join(f"V{name} {name} 0 pwl({bit_pwl(k, starts, vdd, ratios)})" for k, name in enumerate(BITS))
     if pfd:
         # dout sees the PFD's div input buffer whatever en is. en is held low
         # because with it high the dn output stage switches on the first dout edge,
@@ -117,7 +128,7 @@ wrdata {waves} {' '.join(SIGNALS)}
 """
 
 
-def judge(t, dout, vdd, period, starts, stop):
+def judge(t, dout, vdd, period, starts, stop, ratios=RATIOS):
     """Per ratio, whether exactly one output period starts inside its window and lasts N input periods.
 
     Edges need a full swing (a band of 30 % of vdd around vdd/2), so a runt
@@ -128,7 +139,7 @@ def judge(t, dout, vdd, period, starts, stop):
         raise MeasureError(f"{rises.size} rising edges on dout, the divider never ran")
     windows = list(zip(starts, starts[1:] + [stop]))
     results, highs = [], []
-    for ratio, (begin, end) in zip(RATIOS, windows):
+    for ratio, (begin, end) in zip(ratios, windows):
         # a period starts at every rise but the last
         inside = np.flatnonzero((rises[:-1] >= max(begin, RELEASE)) & (rises[:-1] < end))
         good = inside.size == 1
@@ -165,6 +176,8 @@ def main():
     parser.add_argument("--frequencies", default=None, help="comma-separated GHz, for a quick look")
     parser.add_argument("--no-ends", action="store_true", help="leave out the band search's two ends")
     parser.add_argument("--ends-only", action="store_true", help="run the band search's two ends alone")
+    parser.add_argument("--fractional", action="store_true",
+                        help="run only the fractional-mode sequence, a new ratio every output cycle")
     args = parser.parse_args()
     entry, header, netlist, folder = sim.context("divider", args.corner)
     vdd = entry["vdd"]
@@ -173,6 +186,9 @@ def main():
         raise MeasureError("--ends-only and --no-ends leave nothing to run")
     if args.ends_only:
         frequencies = []
+    if args.fractional:
+        frequencies = []
+        args.no_ends = True
     pfd = ".subckt pfd " in Path(netlist).read_text().lower()
     if not pfd:
         print("# spice/pfd.sp not found, dout loaded by a 2-fin inverter")
@@ -181,6 +197,8 @@ def main():
 
     # the band search's two ends, from the ring at this corner
     inputs = [(f"f{ghz:g}".replace(".", "p"), ghz, "grid") for ghz in frequencies]
+    if args.fractional:
+        inputs = [(f"frac{ghz:g}".replace(".", "p"), ghz, "fractional") for ghz in FRACTIONAL_GHZ]
     if not args.no_ends:
         for end, (band, vctrl) in ENDS.items():
             row = ring.run_band(band, [vctrl], entry["name"], name="divider")[0]
@@ -188,15 +206,17 @@ def main():
             print(f"# band {band} at {vctrl:.2f} V: {row['frequency'] / 1e9:.4f} GHz")
 
     total, ends_ok, high_min, power, mc_slack, reset_faults = 0, 0, np.inf, None, np.inf, 0
+    frac_ok, frac_cycles = 0, 0
     for name, ghz, kind in inputs:
         frequency = ghz * 1e9
         period = 1 / frequency
-        starts, stop = schedule(period)
+        ratios = fractional_ratios() if kind == "fractional" else RATIOS
+        starts, stop = schedule(period, ratios)
         deck = folder / f"{name}.sp"
         waves = folder / f"{name}.txt"
         began = time.time()
         for steps in STEPS_PER_PERIOD:
-            deck.write_text(deck_text(header, netlist, entry, frequency, starts, stop, waves.name, pfd, steps))
+            deck.write_text(deck_text(header, netlist, entry, frequency, starts, stop, waves.name, pfd, steps, ratios))
             try:
                 sim.ngspice(deck, folder)
                 break
@@ -206,9 +226,9 @@ def main():
                 print(f"# {ghz:.4g} GHz: Newton failed at a maximum step of T/{steps}, run again finer")
         data = read_waves(waves, SIGNALS)
         t = data["time"]
-        results, high = judge(t, data["v(dout)"], vdd, period, starts, stop)
+        results, high = judge(t, data["v(dout)"], vdd, period, starts, stop, ratios)
         from_sample, from_pout = mc_delay(t, data["v(ck)"], data["v(xdut.pout)"], data["v(xdut.mc)"], vdd)
-        if kind == "grid":
+        if kind in ("grid", "fractional"):
             mc_slack = min(mc_slack, 3 * period - from_sample)
 
         # reset holds dout low and mc low, with the prescaler running
@@ -216,11 +236,14 @@ def main():
         reset_faults += int(np.any(data["v(dout)"][held] > 0.2 * vdd) or np.any(data["v(xdut.mc)"][held] > 0.2 * vdd))
         if kind == "grid":
             total += sum(results)
+        elif kind == "fractional":
+            frac_ok += sum(results)
+            frac_cycles += len(results)
         else:
             ends_ok += sum(results)
         high_min = min(high_min, high)
-        missed = [r for r, ok in zip(RATIOS, results) if not ok]
-        print(f"# {ghz:.4g} GHz ({kind}): {sum(results)} of {len(RATIOS)} ratios"
+        missed = [r for r, ok in zip(ratios, results) if not ok]
+        print(f"# {ghz:.4g} GHz ({kind}): {sum(results)} of {len(ratios)} ratios"
               + (f", missed {missed}" if missed else "")
               + f", mc {from_pout * 1e12:.0f} ps after pout, {from_sample * 1e12:.0f} ps after the"
               f" sampling edge, {time.time() - began:.0f} s")
@@ -229,6 +252,10 @@ def main():
             current = -data["i(vdiv)"][window]
             power = np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
 
+    if args.fractional:
+        print(f"# ratios applied: {' '.join(map(str, fractional_ratios()))}")
+        print(f"frac_ok = {frac_ok}")
+        print(f"frac_cycles = {frac_cycles}")
     if frequencies:
         print(f"ratios_ok = {total}")
     if not args.no_ends:
@@ -239,6 +266,8 @@ def main():
     if frequencies:
         print(f"mc_slack_ps = {mc_slack * 1e12:.1f}")
         print(f"power_mw = {power:.4f}")
+    if args.fractional:
+        print(f"frac_mc_slack_ps = {mc_slack * 1e12:.1f}")
     print(f"reset_faults = {reset_faults}")
     print(f"run_s = {time.time() - began_all:.0f}")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mbatspc import fit as fitting  # noqa: E402
-from mbatspc import mismatch, model, noise, ring, sim  # noqa: E402
+from mbatspc import fractional, mismatch, model, noise, ring, sim  # noqa: E402
 from mbatspc.measure import MeasureError  # noqa: E402
 from mbatspc.waves import WaveError  # noqa: E402
 
@@ -249,6 +249,18 @@ def main():
         preset_study(fit)
         return 0
 
+    # The mismatch sweep and the noise budget need only the fit, so they run beside
+    # the model runs; their lines are printed once each has finished.
+    side = ThreadPoolExecutor(2)
+    side_logs = {"mismatch": [], "noise": []}
+    mismatch_job = side.submit(mismatch.run, fit, entry, min(args.jobs, 2), log=side_logs["mismatch"].append)
+    noise_job = None
+    if entry["name"] == "tt":
+        noise_job = side.submit(noise.budget, fit, entry, min(args.jobs, 2), log=side_logs["noise"].append)
+        figures_early = fractional.loop_noise(fit)
+    else:
+        figures_early = {}
+
     far = far_ratio(fit)
     model.set_jobs(args.jobs)
     pulse = report["pulse"]
@@ -264,11 +276,13 @@ def main():
     # threads, so the pool has a thread for each of them beside the ngspice jobs.
     with ThreadPoolExecutor(args.jobs + 2) as pool, ThreadPoolExecutor(2) as waiting:
         locks = {ratio: pool.submit(lock_run, fit, ratio) for ratio in (*RATIOS, far)}
+        frac_lines = []
+        frac_job = pool.submit(fractional.run, fit, entry, log=frac_lines.append)
         bandwidths = [pool.submit(bandwidth_run, fit, ratio) for ratio in RATIOS]
         quiet = waiting.submit(quiet_and_detect, fit, locks[QUIET_RATIO])
         lost = waiting.submit(lost_reference, fit, locks[QUIET_RATIO])
 
-        figures = {}
+        figures = dict(figures_early)
         for job in bandwidths:
             found = job.result()
             n = found["ratio"]
@@ -315,14 +329,26 @@ def main():
         figures["false_flags"] = false_flags
         figures["static_phase_nominal_ps"] = static * 1e12
 
+        # fractional mode at N = 14.25 from reset
+        try:
+            figures.update(frac_job.result())
+        finally:
+            for line in frac_lines:
+                print(line, flush=True)
+
     # PFD and pump with mismatch at every corner; the jitter estimate at the typical
     # corner only, where the specification sets it
-    say = lambda line: print(line, flush=True)  # noqa: E731
-    figures.update(mismatch.run(fit, entry, min(args.jobs, 2), log=say))
-    if entry["name"] == "tt":
-        figures.update(noise.budget(fit, entry, min(args.jobs, 2), log=say))
-    else:
-        print("# noise budget: run at tt only, where the jitter row is set")
+    for label, job in (("mismatch", mismatch_job), ("noise", noise_job)):
+        if job is None:
+            print("# noise budget: run at tt only, where the jitter row is set")
+            continue
+        try:
+            found = job.result()
+        finally:
+            for line in side_logs[label]:
+                print(line, flush=True)
+        figures.update(found)
+    side.shutdown()
 
     sim.print_figures(figures, started)
     return 0
@@ -332,6 +358,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, model.ModelError, fitting.FitError, sim.SimulationError, MeasureError, WaveError,
-            mismatch.MismatchError, noise.NoiseError, ring.RingError) as error:
+            mismatch.MismatchError, noise.NoiseError, ring.RingError, fractional.FractionalError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mbatspc import ring, sim  # noqa: E402
 from mbatspc.measure import MeasureError, crossings  # noqa: E402
 from mbatspc.waves import WaveError, read_waves  # noqa: E402
+from bias_noise import NoiseError, subckt  # noqa: E402
 
 GRID_GHZ = [0.5, 1.0, 2.0, 3.0, 4.0, 5.5, 7.0, 9.0, 11.0, 13.0, 16.0, 20.0, 25.0, 30.0]
 REFERENCE_GHZ = 2.0
@@ -24,19 +25,21 @@ SOURCE_OHMS = 2e3
 CLOCK_START = 100e-12
 POWER_GHZ = 5.5
 SIGNALS = ["v(ck)", "v(pout)", "i(vpre)"]
+CELL = "prescaler34"
 # maximum step as a fraction of the input period, coarse first
 STEPS_PER_PERIOD = [200, 400]
 
 
-def deck_text(header, netlist, frequency, modulus, waves, steps):
+def deck_text(header, netlist, frequency, modulus, waves, steps, cell=CELL, extra=None):
     period = 1 / frequency
     edge = min(EDGE_MAX, period / 4)
     stop = CLOCK_START + CYCLES * period
     mc = "{vdd}" if modulus == 4 else "0"
+    include = f".include {extra}\n" if extra else ""
     return f"""* prescaler bench, {frequency / 1e9:.4g} GHz, divide by {modulus}
 .include {header}
 .include {netlist}
-* Gear, and chgtol near the node charges here (1e-16 C): with trap, or with the
+{include}* Gear, and chgtol near the node charges here (1e-16 C): with trap, or with the
 * default chgtol of 1e-14 that leaves the step unchecked, Newton fails on a
 * clock edge now and then (timestep too small).
 .options method=gear chgtol=1e-16
@@ -62,7 +65,7 @@ Cw_ck ck 0 {{1f*wire}}
 Vmc mc 0 {mc}
 Cw_mc mc 0 {{1f*wire}}
 
-xdut ck mc pout vddp 0 prescaler34
+xdut ck mc pout vddp 0 {cell}
 
 * counter clock input: its 1-fin buffer inverter
 xload pout poutb vddb 0 bench_inv nf=1
@@ -96,9 +99,32 @@ def divides(t, pout, vdd, period, modulus, tolerance=TOLERANCE):
     return bool(np.all(np.abs(lengths - modulus) <= tolerance))
 
 
+def device_count(text, cell, callers=()):
+    """Transistors (N lines) that one instance of cell expands to, through the subcircuits it calls."""
+    text = text.replace("\n+", " ")
+    try:
+        lines = subckt(text, cell)
+    except NoiseError as error:
+        raise MeasureError(str(error)) from None
+    count = 0
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "Nn":
+            count += 1
+        elif words[0][0] in "Xx":
+            name = [word for word in words[1:] if "=" not in word][-1]
+            if name in callers + (cell,):
+                raise MeasureError(f"{cell} calls itself through {name}")
+            count += device_count(text, name, callers + (cell,))
+    return count
+
+
 class Sweep:
-    def __init__(self, entry, header, netlist, folder):
+    def __init__(self, entry, header, netlist, folder, cell=CELL, extra=None):
         self.entry, self.header, self.netlist, self.folder = entry, header, netlist, folder
+        self.cell, self.extra = cell, extra
         self.results = {}
         self.power = {}
 
@@ -114,7 +140,8 @@ class Sweep:
             deck = self.folder / f"{name}.sp"
             waves = self.folder / f"{name}.txt"
             for steps in STEPS_PER_PERIOD:
-                deck.write_text(deck_text(self.header, self.netlist, frequency, modulus, waves.name, steps))
+                deck.write_text(deck_text(self.header, self.netlist, frequency, modulus, waves.name, steps,
+                                           self.cell, self.extra))
                 try:
                     sim.ngspice(deck, self.folder)
                     break
@@ -148,9 +175,15 @@ class Sweep:
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--netlist", default=None, help="extra netlist holding the cell, included after the leaf cells")
+    parser.add_argument("--cell", default=CELL, help="prescaler subcircuit to measure (ck mc pout vdd vss)")
     args = parser.parse_args()
-    entry, header, netlist, folder = sim.context("prescaler", args.corner)
-    sweep = Sweep(entry, header, netlist, folder)
+    entry, header, netlist, folder = sim.context("prescaler" if args.cell == CELL else f"prescaler_{args.cell}",
+                                                 args.corner)
+    extra = Path(args.netlist).resolve() if args.netlist else None
+    text = Path(netlist).read_text() + ("\n" + extra.read_text() if extra else "")
+    devices = device_count(text, args.cell)
+    sweep = Sweep(entry, header, netlist, folder, args.cell, extra)
     if not sweep.run(REFERENCE_GHZ):
         raise MeasureError(f"the prescaler does not divide at {REFERENCE_GHZ} GHz")
 
@@ -184,12 +217,13 @@ def main():
     print(f"fmin_ghz = {fmin:.3f}")
     if sweep.power:
         print(f"power_mw = {max(sweep.power.values()):.4f}")
+    print(f"device_count = {devices}")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, MeasureError, WaveError, ring.RingError) as error:
+    except (sim.SimulationError, MeasureError, WaveError, ring.RingError, OSError) as error:
         print(f"prescaler bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -347,3 +347,74 @@ the plan.
      - Minor
      - None yet. More pump source fins, and a larger vctrl share in the ring.
      - ``python3 -m mbatspc.crossings``, listed in ``signoff/pending``.
+
+Fractional mode
+---------------
+
+The fractional mode (``rtl/mash.sv`` and the changes to the register block and
+the controller) was reviewed once built, against the specification, the plan and
+``doc/registers.rst``, in a review kept apart from its design. Each case was
+worked with small Python loop models and Icarus runs of the RTL, which are not
+committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With pump up/down mismatch the divided edge, which the modulator swings
+       by about two oscillator periods (±0.54 ns at 3.66 GHz), crosses the
+       pump's balance point every cycle and folds the quantisation noise into
+       the loop band. At N = 14, F = 0x0100 and 0xA5C3 on the tt loop, a
+       time-domain estimate gives 5.1 to 11.2 ps of jitter and spurs up to
+       -20.9 dBc with the median and worst of our seeds, against 1.2 ps
+       with a matched pump. The frac rows run F = 0x4000 with a matched pump.
+     - Serious
+     - None yet. A constant pump offset of about 0.2 Icp keeps the detector on
+       one side (0.67 ps in the same estimate), with P and S then registered
+       from ``div_out``, and the reference spur checked at ss.
+     - Listed in ``signoff/pending`` as fractional-mismatch.
+   * - F2
+     - A fraction written alone reached the divider at the next reload: after
+       14.25, FRACTION_HIGH = 0x80, a refused RATIO write and a restart gave
+       14.5, a ratio never requested.
+     - Serious
+     - The accepted RATIO write now stages the fraction, and the load copies
+       only the staged value.
+     - ``tests/rtl/fraction_buffer_tb.sv`` in ``make rtl-check``, which fails
+       on the earlier register block.
+   * - F3
+     - Calibration at N rounded put the lock point at 0.500 V, the edge of the
+       window, at N = 16, F = 0x7FFF on the crossing band plan with low
+       passives (Icarus plant). Integer mode keeps 2.9 % there.
+     - Minor
+     - None yet. Run the modulator from the band search onward (0.322 V in a
+       trial copy).
+     - Listed in ``signoff/pending`` as fractional-calibration.
+   * - F4
+     - The register document said the divided rise sits within a few tens of
+       ps of the reference rise in lock. In fractional lock it moves by up to
+       about ±0.7 ns, and in the pull-in a change that meets a load can give
+       the counters P = 0 (12 to 11 is 0100 to 0011).
+     - Minor
+     - ``doc/registers.rst`` corrected. Changes still land more than a
+       nanosecond from a load in lock.
+     - ``model.frac_wrong_cycles`` counts cycles that miss their ratio after
+       lock. The pull-in case is not run on transistors.
+   * - F5
+     - RATIO accepts N = 12 to 27 in fractional mode, but the ring's bands end
+       near 5.4 GHz at ss, so N above about 21 ends in ``cal_fail``, and 2.5 to
+       3.0 GHz (N = 10, 11) cannot be fractional.
+     - Minor
+     - The documents state 12 to 18 (3.0 to 4.75 GHz) as the supported range.
+     - README and the datasheet.
+
+The same review found no fault in the modulator's range (9 to 31 at N = 12 and
+27 for F = 0x0001, 0x7FFF, 0xA5C3 and 0xFFFF), the lock detector and the monitor
+at a fractional ratio (windows read 255 to 257), or the quantisation noise
+formula, which matches the spectrum of the modulator's own sequence.

@@ -113,11 +113,13 @@ cycle. Unused addresses read 0 and ignore writes.
      - Access and meaning
    * - 0x0
      - RATIO
-     - [4:0]
+     - [7], [4:0]
      - 10
-     - R/W. Pending N. A write of 9 to 31 is accepted, and one outside (with any
-       of bits 7:5 set, or below 9) is refused: N keeps its value, nothing
-       restarts, and STATUS bit 4 is set until the next accepted write
+     - R/W. Pending N in bits 4:0, and the fractional mode in bit 7. A write of
+       9 to 31 with bit 7 clear, or of 12 to 27 with bit 7 set, is accepted; any
+       other (bits 6:5 set, below 9, or outside 12 to 27 with bit 7 set) is
+       refused: N and the mode keep their values, nothing restarts, and STATUS
+       bit 4 is set until the next accepted write
    * - 0x1
      - CONTROL
      - [2:0], [3]
@@ -174,13 +176,63 @@ cycle. Unused addresses read 0 and ignore writes.
      - R. D bits 11:8, sign-extended (D is a 12-bit two's complement value)
    * - 0xB
      - RATIO_ACTIVE
-     - [4:0]
+     - [7], [4:0]
      - 10
-     - R. N in use by the divider
+     - R. N in use by the divider (bits 4:0) and the fractional mode in use (bit 7)
+   * - 0xC
+     - FRACTION_LOW
+     - [7:0]
+     - 0
+     - R/W. Pending fraction F, bits 7:0. In fractional mode the ratio is
+       N + F / 65536
+   * - 0xD
+     - FRACTION_HIGH
+     - [7:0]
+     - 0
+     - R/W. Pending fraction F, bits 15:8
 
 A locked monitor count of 256 is 0x100, so it reads 0x00 at COUNT_LOW and 0x01
 at COUNT_HIGH. Software reads COUNT_LOW first. Both bytes then come from one
 sample, so a window that ends between the two reads cannot give 511 or 0.
+
+Fractional mode
+---------------
+
+In fractional mode the output runs at (N + F / 65536) x 250 MHz. A third-order
+MASH 1-1-1 modulator (``rtl/mash.sv``, three 16-bit accumulators on the
+reference clock) adds -3 to +4 to N in every reference cycle, so the ratio sent
+to the divider stays within 9 to 31 for the N of 12 to 27 that RATIO accepts
+with bit 7 set. The fraction and the mode are double-buffered with N: a write
+of FRACTION_LOW or FRACTION_HIGH only changes the pending fraction. The next
+accepted RATIO write stages it, and N, F and the mode are copied together at the
+load step that follows. A restart, a loss of lock or a returning reference
+reloads only what the last accepted RATIO write staged. FRACTION_LOW and
+FRACTION_HIGH read the pending fraction.
+For N = 14.25 (3.5625 GHz), software writes 0x00 to FRACTION_LOW, 0x40 to
+FRACTION_HIGH and then 0x8E to RATIO.
+
+During calibration the modulator is held cleared and the divider runs at N
+rounded to the nearest integer (N + 1 when F is 0x8000 or more), so the band
+search and the gain measurement count at that ratio. The modulator starts at
+release. P and S are registered on the reference fall in fractional mode. In
+lock the counters load them at the divided rise, which the modulator moves by up
+to about 0.7 ns either side of the reference rise, so every change still comes
+more than a nanosecond from a load. In the pull-in after release a change can
+meet a load, and the counters may then take a mix of the old and the new P (for
+example 0 on a change from 0100 to 0011), which gives one long cycle in the
+pull-in. That case has not been run on transistors. With bit 7 clear, P and S
+are decoded from N as in integer mode and F is ignored.
+
+Two limits of the mode are still open (``signoff/pending``). Because the divided
+edge swings by about two oscillator periods every cycle, it crosses the pump's
+up/down balance point, and an up/down mismatch folds the modulator's noise into
+the loop band. A loop estimate with the mismatch of our own seeds gives 5 to 11
+ps of jitter where the matched pump gives about 1.2 ps. The usual fix is a
+constant pump offset that keeps the detector on one side, with P and S then
+registered from ``div_out``. Calibration at N rounded can also leave the lock
+point at the edge of the control window (N = 16, F = 0x7FFF at the crossing
+with low passives), which running the modulator from the band search onward
+would avoid.
 
 Start-up sequence
 -----------------
@@ -390,4 +442,6 @@ The figures below are from one run of the bench under ``signoff sim`` on
 
 The Icarus reset test (``tests/rtl/reset_tb.sv``) found no unknown output.
 ``tests/rtl/run_checks.sh`` runs Verilator lint with ``-Wall`` (clean), Yosys
-synthesis (2287 cells) and the reset test, and fails on any error.
+synthesis (2814 cells), the reset test, a self-checking test of the modulator
+(seven fractions over 2^16 cycles) and a fractional lock on the Icarus plant, and
+fails on any error.

@@ -1,5 +1,6 @@
 """Fit of the behavioural model from the corner's own block runs, and the loop figures that follow from it."""
 
+import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +15,9 @@ PUMP_CODES = (0, 5, 15)
 NOMINAL_CODE = 5
 TRIM_TARGET = 1044
 TRIM_CYCLES = 512
+# the filter as drawn, which sizes the bandwidth runs; the fit reads its own from the netlist
 R, C1, C2 = 8.7e3, 70e-12, 2.3e-12
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 PFD_PERIOD = 4e-9
 PFD_EDGE = 20e-12
 # offsets of div against ref at the detector's pins, one a cycle after three at zero
@@ -23,6 +26,29 @@ PFD_OFFSETS = (0.0, 0.0, 0.0, 40e-12, -40e-12, 120e-12, -120e-12, 0.0)
 
 class FitError(RuntimeError):
     pass
+
+
+# filter
+
+def filter_values(text):
+    """R1, C1 and C2 of the lpf subcircuit before scaling, from a netlist's text."""
+    block = re.search(r"^\.subckt\s+lpf\b(.*?)^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise FitError("no lpf subcircuit in the netlist")
+    values = {}
+    for name in ("R1", "C1", "C2"):
+        line = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{?\s*([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?\s*"
+                         r"(?:\*\s*[rc]scale\s*)?\}?\s*$", block.group(1), flags=re.MULTILINE | re.IGNORECASE)
+        if not line:
+            raise FitError(f"no readable {name} in the lpf subcircuit")
+        values[name] = float(line.group(1)) * SUFFIXES.get((line.group(2) or "").lower(), 1.0)
+    return dict(r=values["R1"], c1=values["C1"], c2=values["C2"])
+
+
+def filter_caps(fit):
+    """C1 and C2 at the fit's corner, from the netlist the fit was made on."""
+    values = fit.get("filter", dict(c1=C1, c2=C2))
+    return values["c1"] * fit.get("cscale", 1.0), values["c2"] * fit.get("cscale", 1.0)
 
 
 # ring
@@ -312,6 +338,7 @@ def measure(corner_name=None, jobs=3, log=print):
         "pump": dict(pump, preset_ohm=preset, taps=taps),
         "pfd": {"reset": pulse["reset"]},
         "filter_ohm": branch,
+        "filter": filter_values(Path(netlist).read_text()),
     }
     model.check_fit(fit)
     report = dict(rows=rows, residual=residual, static_up=static_up, static_dn=static_dn, pulse=pulse,
@@ -371,7 +398,8 @@ def closed_loop(fit, band, ratio, code, frequencies):
     kvco = model.ring_gain(fit["ring"][band], vctrl)
     icp = pump_current(fit, code, vctrl)
     resistance = fit.get("filter_ohm", R * fit.get("rscale", 1.0))
-    c1, c2 = C1 * fit.get("cscale", 1.0), C2 * fit.get("cscale", 1.0) + 2e-15
+    c1, c2 = filter_caps(fit)
+    c2 += 2e-15
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
     impedance = (1 + s * resistance * c1) / (s * (c1 + c2) * (1 + s * resistance * c1 * c2 / (c1 + c2)))
     gain = icp * kvco * impedance / (ratio * s)

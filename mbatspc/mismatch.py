@@ -394,8 +394,8 @@ def run(fit, entry, jobs=2, log=print):
     log(f"# mismatch: spur taken at N = {point['ratio']}, the largest Kvco x Icp")
 
     resistance = fit.get("filter_ohm", fitting.R * fit.get("rscale", 1.0))
-    c1 = fitting.C1 * fit.get("cscale", 1.0)
-    c2 = fitting.C2 * fit.get("cscale", 1.0) + 1e-15 * entry["params"].get("wire", 1.0)
+    c1, c2 = fitting.filter_caps(fit)
+    c2 += 1e-15 * entry["params"].get("wire", 1.0)
     impedance = filter_impedance(FREF, resistance, c1, c2)
     base = Path(folder) / "mismatch"
     base.mkdir(parents=True, exist_ok=True)

@@ -94,7 +94,8 @@ def loop_transfer(fit, band, ratio, code, frequencies):
     Checked against fit.closed_loop, which gives |H| only."""
     magnitude, point = fitting.closed_loop(fit, band, ratio, code, frequencies)
     resistance = fit.get("filter_ohm", fitting.R * fit.get("rscale", 1.0))
-    c1, c2 = fitting.C1 * fit.get("cscale", 1.0), fitting.C2 * fit.get("cscale", 1.0) + 2e-15
+    c1, c2 = fitting.filter_caps(fit)
+    c2 += 2e-15
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
     impedance = (1 + s * resistance * c1) / (s * (c1 + c2) * (1 + s * resistance * c1 * c2 / (c1 + c2)))
     gain = point["icp"] * point["kvco"] * impedance / (ratio * s)

@@ -31,6 +31,7 @@ module mbatspc_ctrl (
 );
 
     localparam int WIDTH = 12;
+    localparam int RATIO_RESET = 10;
 
     // resets
     logic ref_rst_n, div_count_rst_n;
@@ -40,6 +41,8 @@ module mbatspc_ctrl (
 
     // registers
     logic [4:0] ratio_active;
+    logic [15:0] fraction_active;
+    logic fractional_active;
     logic ratio_written, restart, enable, band_manual, trim_manual;
     logic [3:0] band_value, code_value, state, search_band, trim_code;
     logic [8:0] mon_count;
@@ -54,6 +57,7 @@ module mbatspc_ctrl (
         .clk(ref_clk), .rst_n(rst_n),
         .addr(addr), .wdata(wdata), .write(write), .rdata(rdata),
         .load_ratio(load_ratio), .ratio_active(ratio_active), .ratio_written(ratio_written),
+        .fraction_active(fraction_active), .fractional_active(fractional_active),
         .restart(restart), .enable(enable), .band_manual(band_manual), .trim_manual(trim_manual),
         .band_value(band_value), .code_value(code_value),
         .lock(lock), .cal_fail(cal_fail), .ref_lost(ref_lost_sync), .mon_flag(mon_flag),
@@ -130,7 +134,42 @@ module mbatspc_ctrl (
 
     assign band = band_manual ? band_value : search_band;
     assign icp = trim_manual ? code_value : trim_code;
-    assign p = 4'(ratio_active / 5'd3);
-    assign s = 2'(ratio_active % 5'd3);
+
+    // fractional ratio
+    logic signed [3:0] step;
+    logic [4:0] ratio_now;
+    logic [3:0] p_fractional;
+    logic [1:0] s_fractional;
+
+    mash #(.WIDTH(16)) modulator (
+        .clk(ref_clk), .rst_n(ref_rst_n), .enable(fractional_active && released),
+        .fraction(fraction_active), .out(step)
+    );
+
+    // Calibration counts at N rounded to the nearest integer, and the modulator
+    // runs only once the loop is released.
+    assign ratio_now = released ? 5'(ratio_active + 5'(step))
+                                : ratio_active + {4'b0000, fraction_active[15]};
+
+    // P and S change on the reference fall. In lock the counters load them at
+    // the divided rise, which sits within a few tens of ps of the reference
+    // rise, so a change half a reference period away never falls in the load.
+    // Only during the pull-in after release can the divided edge sit anywhere;
+    // a change that meets a load there gives one cycle of the old or new count,
+    // which the loop absorbs. A new N reaches P and S half a cycle into LOAD,
+    // while the divider is still held in reset.
+    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            p_fractional <= 4'(RATIO_RESET / 3);
+            s_fractional <= 2'(RATIO_RESET % 3);
+        end else begin
+            p_fractional <= 4'(ratio_now / 5'd3);
+            s_fractional <= 2'(ratio_now % 5'd3);
+        end
+    end
+
+    // integer mode keeps the plain decode of N
+    assign p = fractional_active ? p_fractional : 4'(ratio_active / 5'd3);
+    assign s = fractional_active ? s_fractional : 2'(ratio_active % 5'd3);
 
 endmodule

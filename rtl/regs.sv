@@ -6,7 +6,9 @@
 // the pending ratio, and the sequencer copies it into the active ratio (p, s)
 // only while the divider is held in reset. Addressing the monitor's low byte
 // latches all nine bits once, on the first cycle, and both bytes are served
-// from that latch until another address is selected.
+// from that latch until another address is selected. RATIO bit 7 selects the
+// fractional mode. The fraction is staged by the accepted RATIO write that
+// follows it, so the mode, N and the fraction are copied together at the load.
 module regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,6 +19,8 @@ module regs (
 
     input  logic        load_ratio,
     output logic [4:0]  ratio_active,
+    output logic [15:0] fraction_active,
+    output logic        fractional_active,
     output logic        ratio_written,
     output logic        restart,
     output logic        enable,
@@ -49,9 +53,13 @@ module regs (
     localparam logic [3:0] GAIN_LOW = 4'h9;
     localparam logic [3:0] GAIN_HIGH = 4'hA;
     localparam logic [3:0] RATIO_ACTIVE = 4'hB;
+    localparam logic [3:0] FRACTION_LOW = 4'hC;
+    localparam logic [3:0] FRACTION_HIGH = 4'hD;
 
     localparam logic [4:0] RATIO_RESET = 5'd10;
     localparam logic [4:0] RATIO_MIN = 5'd9;
+    localparam logic [4:0] INTEGER_MIN = 5'd12;
+    localparam logic [4:0] INTEGER_MAX = 5'd27;
 
     logic [4:0] ratio_pending;
     logic       refused;
@@ -59,9 +67,14 @@ module regs (
     logic [3:0] addr_last;
     logic       count_sample;
     logic       ratio_ok;
+    logic [15:0] fraction_pending, fraction_staged;
+    logic       fractional_pending;
+    logic       integer_ok;
 
-    // 9 to 31; wdata[7:5] must be zero, so that 41 does not alias to 9
-    assign ratio_ok = wdata[7:5] == 3'b000 && wdata[4:0] >= RATIO_MIN;
+    // 9 to 31; wdata[6:5] must be zero, so that 41 does not alias to 9
+    // fractional mode (bit 7) adds -3 to +4 to N, so it takes 12 to 27 only
+    assign integer_ok = wdata[4:0] >= INTEGER_MIN && wdata[4:0] <= INTEGER_MAX;
+    assign ratio_ok = wdata[6:5] == 2'b00 && wdata[4:0] >= RATIO_MIN && (!wdata[7] || integer_ok);
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -75,6 +88,9 @@ module regs (
             trim_manual <= 1'b0;
             band_value <= 4'd8;
             code_value <= 4'd5;
+            fraction_pending <= '0;
+            fraction_staged <= '0;
+            fractional_pending <= 1'b0;
         end else begin
             ratio_written <= 1'b0;
             restart <= 1'b0;
@@ -83,6 +99,8 @@ module regs (
                     RATIO: begin
                         if (ratio_ok) begin
                             ratio_pending <= wdata[4:0];
+                            fractional_pending <= wdata[7];
+                            fraction_staged <= fraction_pending;
                             ratio_written <= 1'b1;
                             refused <= 1'b0;
                         end else begin
@@ -97,6 +115,8 @@ module regs (
                     end
                     BAND_MANUAL: band_value <= wdata[3:0];
                     CODE_MANUAL: code_value <= wdata[3:0];
+                    FRACTION_LOW: fraction_pending[7:0] <= wdata;
+                    FRACTION_HIGH: fraction_pending[15:8] <= wdata;
                     default: ;
                 endcase
             end
@@ -104,8 +124,15 @@ module regs (
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) ratio_active <= RATIO_RESET;
-        else if (load_ratio) ratio_active <= ratio_pending;
+        if (!rst_n) begin
+            ratio_active <= RATIO_RESET;
+            fraction_active <= '0;
+            fractional_active <= 1'b0;
+        end else if (load_ratio) begin
+            ratio_active <= ratio_pending;
+            fraction_active <= fraction_staged;
+            fractional_active <= fractional_pending;
+        end
     end
 
     // reads; a count read takes its sample when addr moves to COUNT_LOW
@@ -120,7 +147,7 @@ module regs (
             addr_last <= addr;
             if (count_sample) count_latch <= mon_count;
             case (addr)
-                RATIO: rdata <= {3'b000, ratio_pending};
+                RATIO: rdata <= {fractional_pending, 2'b00, ratio_pending};
                 CONTROL: rdata <= {5'b00000, trim_manual, band_manual, enable};
                 BAND_MANUAL: rdata <= {4'h0, band_value};
                 CODE_MANUAL: rdata <= {4'h0, code_value};
@@ -131,7 +158,9 @@ module regs (
                 COUNT_HIGH: rdata <= {7'b0000000, count_latch[8]};
                 GAIN_LOW: rdata <= gain[7:0];
                 GAIN_HIGH: rdata <= {{4{gain[11]}}, gain[11:8]};
-                RATIO_ACTIVE: rdata <= {3'b000, ratio_active};
+                RATIO_ACTIVE: rdata <= {fractional_active, 2'b00, ratio_active};
+                FRACTION_LOW: rdata <= fraction_pending[7:0];
+                FRACTION_HIGH: rdata <= fraction_pending[15:8];
                 default: rdata <= '0;
             endcase
         end

@@ -100,3 +100,22 @@ def test_nearest_errors_and_settling():
     assert fitting.settled_from(times[::-1], errors[::-1], 20e-12) is None
     with pytest.raises(fitting.FitError):
         fitting.nearest_errors(ref[:1], div, 0.0)
+
+
+def test_filter_values_read_the_lpf_subcircuit():
+    text = (".subckt other a b\nC1 a b {5p*cscale}\n.ends other\n"
+            ".subckt lpf vctrl cal calb vmid vdd vss\nR1 vctrl nr {8.7k*rscale}\nC2 vctrl vss {2.3p*cscale}\n"
+            "C1 nc1 vss {70p*cscale}\n.ends lpf\n")
+    values = fitting.filter_values(text)
+    assert values["r"] == pytest.approx(8.7e3)
+    assert values["c1"] == pytest.approx(70e-12)
+    assert values["c2"] == pytest.approx(2.3e-12)
+    slipped = fitting.filter_caps(dict(filter=fitting.filter_values(text.replace("{70p", "{7p")), cscale=1.2))
+    assert slipped == pytest.approx((8.4e-12, 2.76e-12))
+
+
+def test_filter_values_without_lpf_or_value_fail():
+    with pytest.raises(fitting.FitError):
+        fitting.filter_values(".subckt cp a b\n.ends cp\n")
+    with pytest.raises(fitting.FitError):
+        fitting.filter_values(".subckt lpf a b\nR1 a b {8.7k*rscale}\nC1 a b {c1value}\nC2 a b 2p\n.ends lpf\n")

@@ -67,3 +67,57 @@ def test_a_garbled_record_fails():
     v[40] = np.nan
     with pytest.raises(MeasureError):
         prescaler.divides(t, v, VDD, PERIOD, 3)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_device_count_follows_nested_subcircuits():
+    text = (CASES / "prescaler_count.sp").read_text()
+    assert prescaler.device_count(text, "count_inv") == 2
+    assert prescaler.device_count(text, "count_pair") == 4
+    assert prescaler.device_count(text, "count_top") == 5
+
+
+def test_device_count_of_both_prescalers():
+    # by hand: 26 own devices and 4 inverters; 22 own, 4 inverters and 2 NAND2
+    assert prescaler.device_count((ROOT / "spice" / "prescaler34.sp").read_text(), "prescaler34") == 34
+    gated = (ROOT / "benches" / "prescaler_gated.sp").read_text()
+    assert prescaler.device_count(gated, "prescaler34_gated") == 38
+
+
+@pytest.mark.parametrize("cell", ["count_loop", "count_broken", "count_absent"])
+def test_device_count_of_a_broken_netlist_fails(cell):
+    with pytest.raises(MeasureError):
+        prescaler.device_count((CASES / "prescaler_count.sp").read_text(), cell)
+
+
+def test_the_deck_includes_the_extra_netlist_and_cell_only_when_asked():
+    cells = ROOT / "spice" / "vco.sp"
+    deck = prescaler.deck_text("h.spice", cells, 5e9, 4, "w.txt", 200, "count_top", "extra.sp")
+    assert ".include extra.sp\n" in deck
+    assert "xdut ck mc pout vddp 0 count_top\n" in deck
+    deck = prescaler.deck_text("h.spice", cells, 5e9, 4, "w.txt", 200)
+    assert deck.count(".include") == 2
+    assert "xdut ck mc pout vddp 0 prescaler34\n" in deck
+
+
+def test_the_comparison_table_names_its_command_and_keeps_every_figure():
+    import prescaler_compare
+
+    values = {"fmax_ghz": 15.25, "fmin_ghz": 0.5, "power_mw": 0.00712, "device_count": 34}
+    text = prescaler_compare.table([(("merged", "ss"), values), (("gated", "ss"), dict(values, fmax_ghz=9.5))],
+                                   "python3 benches/prescaler_compare.py --corners ss")
+    lines = text.splitlines()
+    assert lines[0].startswith("# made by python3 benches/prescaler_compare.py --corners ss on ")
+    assert lines[1] == "design,corner,fmax_ghz,fmin_ghz,power_mw,device_count"
+    assert lines[2:] == ["merged,ss,15.25,0.5,0.00712,34", "gated,ss,9.5,0.5,0.00712,34"]
+
+
+def test_a_comparison_missing_a_figure_fails():
+    import prescaler_compare
+    from mbatspc import sim
+
+    with pytest.raises(sim.SimulationError):
+        sim.printed("fmax_ghz = 9.5\nfmin_ghz = 0.5\ndevice_count = 38\n", prescaler_compare.FIGURES)

@@ -21,3 +21,24 @@ vvp -n "$out/reset.vvp" | tee "$out/reset.log"
 unknowns=$(sed -n 's/^reset_unknowns = \([0-9]*\)$/\1/p' "$out/reset.log")
 [ -n "$unknowns" ] || { echo "the reset test printed no count"; exit 1; }
 [ "$unknowns" -eq 0 ] || exit 1
+
+echo "== icarus modulator test"
+iverilog -g2012 -o "$out/mash.vvp" -s mash_tb rtl/mash.sv tests/rtl/mash_tb.sv
+vvp -n "$out/mash.vvp" | tee "$out/mash.log"
+failures=$(sed -n 's/^mash_failures = \([0-9]*\)$/\1/p' "$out/mash.log")
+[ -n "$failures" ] || { echo "the modulator test printed no count"; exit 1; }
+[ "$failures" -eq 0 ] || exit 1
+
+echo "== icarus fractional-mode test on the plant"
+iverilog -g2012 -o "$out/fractional.vvp" -s fractional_tb rtl/*.sv tests/rtl/plant.sv tests/rtl/fractional_tb.sv
+vvp -n "$out/fractional.vvp" +bands=tests/cases/bands_graded.txt | tee "$out/fractional.log"
+failures=$(sed -n 's/^frac_failures = \([0-9]*\)$/\1/p' "$out/fractional.log")
+[ -n "$failures" ] || { echo "the fractional-mode test printed no count"; exit 1; }
+[ "$failures" -eq 0 ] || exit 1
+
+echo "== icarus fraction double-buffer test"
+iverilog -g2012 -o "$out/fraction_buffer.vvp" -s fraction_buffer_tb rtl/*.sv tests/rtl/fraction_buffer_tb.sv
+vvp -n "$out/fraction_buffer.vvp" | tee "$out/fraction_buffer.log"
+failures=$(sed -n 's/^buffer_failures = \([0-9]*\)$/\1/p' "$out/fraction_buffer.log")
+[ -n "$failures" ] || { echo "the fraction double-buffer test printed no count"; exit 1; }
+[ "$failures" -eq 0 ] || exit 1

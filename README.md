@@ -23,7 +23,7 @@ mbatspc is a 2.5 to 4.5 GHz integer-N clock generator with a built-in frequency 
 
 The divider is what sets the design apart. Its first stage is a 3/4 prescaler of two TSPC flip-flops with the modulus control merged into the flip-flops, and synchronous TSPC swallow and program counters clocked by the prescaler give N = 3P + S.
 
-From reset the controller enables the bias, ring and divider, holds vctrl and C1 at vmid, waits for the bias, finds the band by a 4-step search at vmid, reads the ring's gain from two 512-cycle counts at vlo and vhi, sets the pump trim so that (10 + code) times the count difference sits nearest 1044, and releases the loop from vmid. Lock is declared after five clean 256-cycle windows, about 12 µs from reset. The registers, ports and sequence are in `doc/registers.rst`.
+From reset the controller enables the bias, ring and divider, holds vctrl and C1 at vmid, waits for the bias, finds the band by a 4-step search at vmid, reads the ring's gain from two 512-cycle counts at vlo and vhi, sets the pump trim so that (10 + code) times the count difference sits nearest 1044, and releases the loop from vmid. Lock is declared after five clean 256-cycle windows, about 12 µs from reset. In fractional mode (RATIO bit 7) a third-order MASH 1-1-1 modulator adds -3 to +4 to N in every reference cycle, so the output runs at (N + F / 65536) x 250 MHz with a 16-bit fraction F. RATIO accepts N = 12 to 27 in this mode, and the ring's bands cover 12 to 18 (3.0 to 4.75 GHz). The registers, ports and sequence are in `doc/registers.rst`.
 
 ## Blocks
 
@@ -42,7 +42,7 @@ From reset the controller enables the bias, ring and divider, holds vctrl and C1
 | Controller | `rtl/mbatspc_ctrl.sv` and one file a module | ref_clk div_out rst_n addr wdata write rdata en div_rst_n pfd_en cal calb pre_lo pre_mid pre_hi band icp p s lock cal_fail ref_lost mon_flag |
 | Model | `model/loop.sp`, `model/ring_phase.va`, `model/mbatspc_cosim.sv`, fitted by `mbatspc/fit.py` | the whole loop with the controller inside through d_cosim |
 
-The split lock runs (`benches/lockc.py`) and the agreement bench (`benches/agree.py`) hold the whole transistor top against the model at every corner, the noise budget (`mbatspc/noise.py`) estimates the jitter by source, and the mismatch run (`mbatspc/mismatch.py`) gives the static phase and the reference spur. The controller's OpenROAD flow and the four faults are not built yet. `signoff/pending` lists every row and part that is still open.
+The split lock runs (`benches/lockc.py`) and the agreement bench (`benches/agree.py`) hold the whole transistor top against the model at every corner, the noise budget (`mbatspc/noise.py`) estimates the jitter by source, and the mismatch run (`mbatspc/mismatch.py`) gives the static phase and the reference spur. The controller goes through the kit's stock OpenROAD flow (`flow/`, run by `benches/flow.py` at the slow and fast corners with a 5 % derate), and four planted faults in `tests/faults/` (a filter capacitor, the prescaler's merged gate, the lock detector's running sum and the flow's routing) must each turn a passing row into a failing one. `signoff/pending` lists every row and part that is still open.
 
 ## Results
 
@@ -88,12 +88,13 @@ and the tests (the known-answer tests, lint, synthesis and the reset test of the
 
 `make test` is the command that CI runs (`.ci/run`). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every miss is on the pending list, which is the state of the project today.
 
-Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`, `make bias_noise`, `make model`), run the whole transistor lock transient with its plot (`make loop`, about half an hour), the split lock and agreement runs (`make lockc`, `make agree`), the mismatch run (`make mismatch`) and the noise budget (`make noise`), and, outside CI, the crossings (`make crossings`) and the wire-load margins (`make margins`), check and exercise the controller (`make rtl-check`, `make logic`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
+Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`, `make bias_noise`, `make model`), run the whole transistor lock transient with its plot (`make loop`, about half an hour), the split lock and agreement runs (`make lockc`, `make agree`), the mismatch run (`make mismatch`) and the noise budget (`make noise`), and, outside CI, the crossings (`make crossings`) and the wire-load margins (`make margins`), check and exercise the controller (`make rtl-check`, `make logic`), run its OpenROAD flow with the picture in `doc/plots/controller.png` (`make flow`), compare the merged prescaler with a gated-feedback one at every corner (`make prescaler-compare`), write the datasheet from a sign-off run (`make datasheet RUN_NAME=...`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
 
 ## Documents
 
 | File | Contents |
 |---|---|
+| `doc/datasheet.rst` | the datasheet: pins, results against the limits at every corner, register map, start-up, plots (generated by `make datasheet` from a sign-off run) |
 | `doc/registers.rst` | the controller's ports, register map and start-up sequence |
 | `doc/model.rst` | the behavioural model, its fit and its figures |
 | `doc/agreement.rst` | the split lock runs and the model against the transistor top |
@@ -104,5 +105,6 @@ Other targets run one bench at one corner while designing (`make osc CORNER=ss`,
 | `doc/bias_noise.rst` | noise of the ring's bias path before and after its filter, and the bench that measures it |
 | `doc/design_review.rst` | findings of the plan's reviews, with fixes and covering tests |
 | `doc/failures.rst` | every design failure met, with its cause and fix |
+| `doc/prescaler_compare.csv` | the merged prescaler against the gated-feedback reference at every corner (generated by `make prescaler-compare`) |
 | `doc/run_time.rst` | the cost of a transient step and the run time of each bench |
 | `doc/sizing.rst` | how the sizing tables in `tables/` are made and read |
