@@ -344,3 +344,71 @@ The benches' CPU times add up to
 35489 s, so the 8 cores were busy for
 most of the run; the agree runs, which signoff starts late in its list, set
 its end.
+
+The whole CI run of the flow, faults and fractional work (clean clone of
+commit 56d90d3, 2026-12-23, 8 cores, nothing else running) started at 02:43 UTC.
+Every bench had finished by 04:34, 111 minutes in, with all 34 rows of the
+spec check met. The faults check then reran the model bench one corner after
+another for the filter fault, and the run was still in it at 05:02, 139
+minutes in, past the 120 minutes that CI allows. Each bench's own wall and CPU
+time as it printed them (the prescaler and power benches print no wall time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt wall / CPU (s)
+     - ss wall / CPU (s)
+     - ff wall / CPU (s)
+   * - osc
+     - 753 / 628
+     - 912 / 747
+     - 694 / 578
+   * - prescaler
+     - - / 147
+     - - / 127
+     - - / 164
+   * - divider
+     - 1665 / 1288
+     - 1414 / 1107
+     - 2413 / 1619
+   * - divider_ends
+     - 1095 / 689
+     - 971 / 646
+     - 1018 / 679
+   * - divider_frac
+     - 934 / 697
+     - 696 / 600
+     - 915 / 844
+   * - loop
+     - 3187 / 2080
+     - 
+     - 
+   * - power
+     - - / 650
+     - 
+     - 
+   * - model
+     - 2170 / 3773
+     - 2150 / 2885
+     - 2070 / 2757
+   * - lockc
+     - 1600 / 2217
+     - 2721 / 2634
+     - 2685 / 2685
+   * - agree
+     - 3781 / 4918
+     - 3675 / 5149
+     - 3264 / 5321
+   * - logic
+     - 685 / 796
+     - 
+     - 
+   * - flow
+     - 1119 / 1122
+     - 
+     - 
+
+The benches' CPU times add up to 
+47547 s, against 35,489 s in the run of
+39aa0d3.

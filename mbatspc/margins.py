@@ -21,7 +21,8 @@ WIRES = (1.0, 2.0)
 LEFT_OUT = ("The rows of the model bench (bandwidth, peaking, lock time, monitor, jitter and "
             "reference spur) and of the agree bench (model_peak, model_residual) are not in the "
             "table: they were not run at wire = 1, which would cost about 20,000 s of CPU more. "
-            "Their figures at wire = 2 and their margins stand in the README's results table.")
+            "The fractional divider run (divide_frac) was not run at wire = 1 either. "
+            "Their figures at wire = 2 and their margins stand in the datasheet (doc/datasheet.rst).")
 # what a figure at the end of its bench's range means
 NOTES = {"prescaler_fmax": "The prescaler bench's grid ends at 30 GHz, so a figure of 30 reads as "
                            "at least 30 GHz."}
