@@ -348,9 +348,9 @@ its end.
 The whole CI run of the flow, faults and fractional work (clean clone of
 commit 56d90d3, 2026-12-23, 8 cores, nothing else running) started at 02:43 UTC.
 Every bench had finished by 04:34, 111 minutes in, with all 34 rows of the
-spec check met. The faults check then reran the model bench one corner after
-another for the filter fault, and the run was still in it at 05:02, 139
-minutes in, past the 120 minutes that CI allows. Each bench's own wall and CPU
+spec check met. The faults check then took 1972 s, rerunning the model bench one
+corner after another for the filter fault, and the run ended ``SIGNOFF PASS``
+after 8605 s, past the 7200 s that CI allows. Each bench's own wall and CPU
 time as it printed them (the prescaler and power benches print no wall time):
 
 .. list-table::
