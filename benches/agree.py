@@ -15,7 +15,7 @@ from mbatspc.lockrun import RATIO, say  # noqa: E402
 
 
 def figures(errors):
-    return paired.far_peak(errors, 60), paired.residual(errors, 40)
+    return paired.far_peak(errors, lockrun.AFTER), paired.residual(errors, 40)
 
 
 def main():

@@ -229,7 +229,9 @@ def lock_plot(result, ratio, corner_name, label):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="corner name when signoff does not set one")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes side by side")
+    # ngspice runs wait for a machine-wide slot (sim.machine_slot), so a busy machine keeps
+    # one a core while an idle one, as in the faults check, runs the fit's bands six at once
+    parser.add_argument("--jobs", type=int, default=6, help="ngspice processes side by side")
     parser.add_argument("--lock-plot", action="store_true", help="only the lock transient plot, N = 18")
     parser.add_argument("--preset-study", action="store_true",
                         help="only the loop bench's 100 ps step on the model, with C1 preset errors")
@@ -253,7 +255,7 @@ def main():
     # the model runs; their lines are printed once each has finished.
     side = ThreadPoolExecutor(2)
     side_logs = {"mismatch": [], "noise": []}
-    mismatch_job = side.submit(mismatch.run, fit, entry, min(args.jobs, 2), log=side_logs["mismatch"].append)
+    mismatch_job = side.submit(mismatch.run, fit, entry, min(args.jobs, 4), log=side_logs["mismatch"].append)
     noise_job = None
     if entry["name"] == "tt":
         noise_job = side.submit(noise.budget, fit, entry, min(args.jobs, 2), log=side_logs["noise"].append)

@@ -71,10 +71,16 @@ The run starts with vctrl and C1 at the lock point and the first reference
 edge 100 ps ahead of a divided edge at the pins, which an open-loop run of
 the same deck places. It then runs 120 reference cycles, and
 ``lock_error_ps`` is the largest phase error over the last ten, read at the
-detector's pins. The maximum step is 2 ps, like the transistor runs. With
-the transistor pump on vctrl, maximum steps of 50, 10 and 5 ps each stopped
-some trial run with "timestep too small" at the end of a pump pulse, with
-trap or gear integration.
+detector's pins. With the transistor pump on vctrl, maximum steps of 50, 10
+and 5 ps each stopped some trial run with "timestep too small" at the end of
+a pump pulse, with trap or gear integration at the default charge tolerance,
+so the run first stepped at 2 ps like the transistor runs. It now runs with
+gear integration, chgtol = 1e-16 C (near the node charges, as the divider
+bench does) and a 10 ps maximum step: on the first 140 ns (28 cycles) of the
+settling deck of the CI run of 56d90d3 at ss, its phase errors lay within
+0.15 ps of trap at 2 ps, and 5 ps gave the same within 0.15 ps, while the
+analysis took 94 s against 211 s at 2 ps (one run each, 2026-12-23, on a
+machine with about five other processes).
 
 Ten cycles on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -104,13 +110,17 @@ Agreement with the model (agree)
 
 The transistor top and the model each run twice from one state in lock, once
 as is and once with every reference edge from the third one on moved 20 ps
-later. Each run goes on until 61 divided edges have followed the step. With k
+later. Each run goes on until 46 divided edges have followed the step. With k
 counted from the divided edge that pairs with the first moved reference edge,
 
     e(k) = (div_step(k) - div_plain(k)) - (ref_step(k) - ref_plain(k)),
 
 so e(0) = -20 ps and e(k) settles to zero. The peak is the largest value of
-e(k) past zero for k below 60, and the residual is e(40). The error figures
+e(k) past zero for k below 46, and the residual is e(40). Up to the CI run of
+56d90d3 the runs went on to 61 edges and the peak was taken below 60; it lay at
+k = 34 to 41 on both sides at every corner there (at ff the transistors' e(k)
+stood within 0.01 ps of its peak from k = 39 to 43), so 46 edges hold it and
+save a quarter of each transistor run. The error figures
 are \|model - transistors\| / \|transistors\| x 100. The bench fails when
 the two runs of a side differ by more than 0.05 ps at any divided edge before
 the step.

@@ -70,7 +70,7 @@ which keeps the figures the same from one run to the next.
 Method
 ------
 
-Each seed runs two transients at a 1 ps maximum step.
+Each seed runs two transients, with gear integration at a 10 ps maximum step (below).
 
 1. Three cycles at zero offset, then one cycle at each source offset of -80,
    -40, -20, -10, 0, 10, 20, 40 and 80 ps. For every cycle we read the offset at
@@ -83,7 +83,9 @@ Each seed runs two transients at a 1 ps maximum step.
    and the second transient holds that offset for four cycles. Its last cycle
    gives the pump current's phasor at 250 MHz and a small residual charge, and
    one step with the local slopes of the first transient moves both to the
-   exact zero (under 0.21 ps in every run below).
+   exact zero (under 0.21 ps in every run at 1 and 2 ps below; up to 0.69 ps
+   at 10 ps, where the pin offsets read back differ a little between the two
+   transients).
 
 The ripple is that phasor times the filter's impedance at 250 MHz, with C2 and
 its wire across the branch of R, the series switch (the fit's branch resistance
@@ -112,8 +114,23 @@ seeds at ss were then run at 2 ps (``python3 -m mbatspc.mismatch --corner ss
 worst static phase read 40.06 ps against 40.02 ps, the worst spur -90.57 dBc
 against -90.62 dBc, every seed's static phase moved by 0.085 ps at most, and the
 twenty transients took 336 s with three processes against 676 s with two.
-The bench now steps at 2 ps. A 4 ps step stopped the sweep of seed 11 at ss
+The bench then stepped at 2 ps. A 4 ps step stopped the sweep of seed 11 at ss
 with "timestep too small".
+
+To shorten the CI run, the bench now integrates with gear at chgtol = 1e-16 C
+(near the node charges, as the divider bench does), which lets the step grow
+between the pump pulses, and a 10 ps maximum step; trap at 10 ps stopped with
+"timestep too small" at the reference pin. The sweep decks of seeds 15 and 13
+from the CI run of 56d90d3 at ss gave the same zero-charge offset within
+0.06 ps (seed 15 at 10 and 20 ps, seed 13 at 10 ps), and the pump phasor of
+the cycles next to the zero within 2 %, in 22 to 25 s at 10 ps against 63 to
+65 s at 2 ps. All ten seeds at ss were then run at 10 ps
+(``python3 -m mbatspc.mismatch --corner ss --jobs 2``, 2026-12-23) against
+that CI run's 2 ps figures: every seed's static phase moved by 0.69 ps at
+most and every spur above -120 dBc by 0.15 dB at most (seed 14, at
+-128 dBc, by 0.49 dB); the worst static phase read 39.55 ps against
+40.06 ps and the worst spur -90.52 dBc against -90.57 dBc; the twenty
+transients took 154 s with two processes.
 
 Results
 -------

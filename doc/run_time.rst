@@ -412,3 +412,63 @@ time as it printed them (the prescaler and power benches print no wall time):
 The benches' CPU times add up to 
 47547 s, against 35,489 s in the run of
 39aa0d3.
+
+Cutting the CI run below 7200 s
+-------------------------------
+
+The run of 56d90d3 was CPU-bound for its first 111 minutes (47,547 s of bench
+CPU on 8 cores) and then spent 1972 s in the faults check, where the filter
+fault reran the model bench at all three corners, two at a time. These
+changes followed, each measured on its own before the next whole run:
+
+- **One ngspice a core over every bench.** ``sim.ngspice`` and the model's
+  runs now wait for one of as many slots as the machine has cores (lock files
+  under the temporary folder, so a fault's copy shares them). A 4 ns
+  open-loop deck of the whole top (the agree bench's plain deck at tt) took
+  27.4 s of CPU alone; four copies beside three or four other ngspice runs
+  took 28.6 and 29.1 s each, and sixteen copies beside them (about 20
+  runnable processes on 8 cores) 31.6 and 35.6 s each (2026-12-23, two tries
+  each). That is 11 to 22 % more CPU when the machine is oversubscribed, unlike
+  the twelve copies of the section above, so the earlier finding does not hold
+  at the loads of a whole CI run. With the slots in place the model bench
+  runs its fit's ring bands six at once, which only helps where the machine
+  is idle, as in the faults check.
+- **Mismatch at gear, 10 ps.** Ten seeds at ss took 154 s with two processes
+  against 676 s at 2 ps, every static phase within 0.69 ps and every spur
+  above -120 dBc within 0.15 dB (``doc/mismatch.rst``).
+- **Settling run at gear, 10 ps.** 28 cycles of the ss settling deck took
+  94 s against 211 s, its phase errors within 0.15 ps (``doc/agreement.rst``).
+  The lockc bench at ss then took 784 s and 1648 s of CPU, lock_error_ps
+  6.904 against 6.921 in the CI run of 56d90d3 (``python3 benches/lockc.py
+  --corner ss``, 2026-12-23, beside the model bench below).
+- **Agreement runs of 46 edges after the step** in place of 61, which cuts
+  each of the six whole-top runs of the agree bench from 263 ns to 203 ns
+  (``doc/agreement.rst``).
+- **The bias path's ring runs beside the kicked ring pair** in the noise
+  budget, instead of after it.
+- **The lock-point band search** in lockc and agree walks three bands at a
+  time; at ss it had run one band after another from band 5 up to band 9.
+- **The model-row fault aims at the jitter row**, which the specification
+  sets at tt alone, so the faults check reruns the model bench once rather
+  than at three corners. The filter fault it replaces (C1 written 7p, caught
+  by peaking at 5.98 dB at ff in the run of 56d90d3) is no longer planted.
+  Its replacement writes the ring's bias-filter resistor Rfix as 40 where
+  40Meg is meant; on a patched copy the model bench at tt printed a jitter
+  estimate of 9.885 ps (bias path 9.802 ps) with every other figure as
+  before, in 648 s (``python3 benches/model.py --corner tt``, 2026-12-23).
+
+The model bench at tt with all of these (``python3 benches/model.py
+--corner tt``, 2026-12-23, beside the lockc run above) took 721 s and
+2299 s of CPU against 2170 s and 3773 s in the CI run of 56d90d3, with the
+same figures (jitter_ps 1.878, static_phase_ps 71.12 against 71.42, spur_dbc
+-84.47 against -84.49); its fit took 234 s and its noise budget 487 s.
+
+The agree bench at ff with the shorter runs (``python3 benches/agree.py
+--corner ff``, 2026-12-23, beside the fault trial above) took 1439 s and
+3002 s of CPU against 3264 s and 5321 s in the CI run of 56d90d3. Each
+transistor run took 1184 to 1187 s of analysis. The transistors' e(k) was the
+same to the printed digit (peak 1.912 ps, residual 1.910 ps); the model's moved
+by up to 0.04 ps (peak 1.626 against 1.610 ps, residual 1.568 against
+1.555 ps), so peak_error_pct read 14.99 against 15.82 and residual_error_pct
+17.92 against 18.57. The model's runs end 60 ns sooner, and ngspice's steps
+near a run's end depend on where it ends.

@@ -27,12 +27,17 @@ OFFSET = 20e-12           # lockc's reference offset, each way
 LOCK_CYCLES = 10
 PHASE_STEP = 20e-12
 STEP_EDGE = 2             # reference edges in lock before the step
-AFTER = 61                # divided edges kept from the step on
+# divided edges kept from the step on: the residual is e(40), and the far-side peak lay at
+# k = 34 to 41 on both sides at every corner in the CI run of 56d90d3, which ran 61
+AFTER = 46
 SPLIT_SAMPLE = 2e-12
 # With the transistor pump on vctrl, maximum steps of 50, 10 and 5 ps each stopped some
-# trial run with "timestep too small" at the end of a pump pulse, with trap or gear. The
-# transistor runs' own 2 ps passed 120 cycles.
-SPLIT_MAX_STEP = 2e-12
+# trial run with "timestep too small" at the end of a pump pulse, with trap or gear at the
+# default chgtol. Gear with chgtol near the node charges (1e-16 C) passes at 10 ps: over
+# 28 cycles of the ss settling run its phase errors lay within 0.15 ps of trap at 2 ps,
+# in under half the time (doc/run_time.rst).
+SPLIT_MAX_STEP = 10e-12
+SPLIT_OPTIONS = ".options method=gear chgtol=1e-16"
 
 
 class BenchError(RuntimeError):
@@ -70,11 +75,12 @@ def ring_band(corner_name, jobs, name, target=RATIO * FREF, log=print):
     run([centre - 1, centre, centre + 1])
     for _ in range(16):
         curves = ring.curves([row for found in rows.values() for row in found])
+        # walk a band per process at once, since a far corner (ss) lies four bands off
         if all(f[-1] < target for _, f in curves.values()) and max(rows) < 15:
-            run([max(rows) + 1])
+            run([max(rows) + 1 + k for k in range(max(1, jobs))])
             continue
         if all(f[0] > target for _, f in curves.values()) and min(rows) > 0:
-            run([min(rows) - 1])
+            run([min(rows) - 1 - k for k in range(max(1, jobs))])
             continue
         band, _, _ = ring.gain_at([row for found in rows.values() for row in found], target)
         missing = [b for b in (band - 1, band + 1) if b in ring.BANDS and b not in rows]
@@ -351,6 +357,7 @@ def split_run(fit, band, code, reference, tstop, pfd_on, vctrl, base, nodeset, n
         f".include {header}",
         f".include {netlist}",
         f".include {model.MODEL / 'loop.sp'}",
+        SPLIT_OPTIONS,
         f".tran {SPLIT_SAMPLE:.4e} {tstop:.6e} 0 {SPLIT_MAX_STEP:.4e}",
         ".control",
         f"save {' '.join(vectors)}",

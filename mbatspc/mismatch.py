@@ -26,10 +26,11 @@ WARMUP = 3
 SWEEP_PS = (-80, -40, -20, -10, 0, 10, 20, 40, 80)
 # div's two-inverter driver is about 10 ps slower than ref's resistor; pin offsets are read back
 DRIVER_SKEW = 10e-12
-# 2 ps moved the worst static phase by 0.04 ps and the worst spur by 0.05 dB against 1 ps
-# over the ten seeds at ss, in half the time; 4 ps stopped with "timestep too small"
-# (doc/mismatch.rst)
-MAX_STEP = 2e-12
+# Gear with chgtol near the node charges (1e-16 C) lets the step grow between the pulses:
+# 10 ps moved each of ten seeds' static phase by 0.7 ps at most and every spur above -120 dBc
+# by 0.15 dB against trap at 2 ps at ss, in a quarter of the time; trap at 4 and 10 ps stopped with
+# "timestep too small" (doc/mismatch.rst)
+MAX_STEP = 10e-12
 SIGNALS = ["v(refpin)", "v(divpin)", "i(vsense)", "v(vctrl)", "@c.xlpf.c1[i]", "@c.xlpf.c2[i]"]
 # the ring's vctrl-to-current stage with its diode, which is all that vctrl drives in the ring
 RING_INPUT = ["Nven", "Nvn", "Rvn", "Nvp", "Rvp", "Npb"]
@@ -148,7 +149,7 @@ def deck_text(header, netlist, copies, names, vdd, code, vctrl, advances, waves)
 .include {netlist}
 .include {copies}
 {ring_input(Path(netlist).read_text())}
-.options method=trap itl1=500 rshunt=1e12
+.options method=gear chgtol=1e-16 itl1=500 rshunt=1e12
 
 {sim.driver("mm_drv")}
 

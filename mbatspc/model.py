@@ -496,7 +496,7 @@ def launch(folder, deck, osdi, label):
     if slots:
         slots.acquire()
     try:
-        with open(log, "w") as out:
+        with sim.machine_slot(), open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
                                   stderr=subprocess.STDOUT, env=env)
     finally:

@@ -450,6 +450,11 @@ def budget(fit, entry, jobs=2, log=print, table=None):
     fixture = folder / "ring_probe.spice"
     fixture.write_text(bias_noise.probe_copy(text, ["p1", "rail_p", "rail_n"]))
     log(f"# noise budget (an estimate): N = {RATIO}, band {band}, trim code {code}, vctrl {vctrl:.4f} V")
+    # the bias path's own ring runs need only the lock point, so they run beside the ring
+    # pair; the pool takes no more work, and its one job is read where the bias path is used
+    side = ThreadPoolExecutor(1)
+    bias_job = side.submit(bias_path, band, vctrl, entry, log)
+    side.shutdown(wait=False)
 
     # pump, filter and unit devices at the lock point
     logs = {}
@@ -520,7 +525,7 @@ def budget(fit, entry, jobs=2, log=print, table=None):
         ring_white += device_frequency_noise(weights, white, np.zeros_like(white), f0)
 
     # bias path
-    bias_f, bias_sf = bias_path(band, vctrl, entry, log)
+    bias_f, bias_sf = bias_job.result()
     bias_sf = regrid(bias_f, bias_sf, frequencies)
 
     # pump: on for the reset pulse of every cycle, referred to phase by the pump gain

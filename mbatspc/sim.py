@@ -1,7 +1,11 @@
 """Corner headers and ngspice runs, the same whether signoff or make starts them."""
 
+import contextlib
+import fcntl
 import os
+import random
 import subprocess
+import tempfile
 import time
 import tomllib
 from pathlib import Path
@@ -16,6 +20,43 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
 
 class SimulationError(RuntimeError):
     pass
+
+
+# One ngspice a core over every bench that runs at once. signoff starts a bench for each
+# free core and our benches run two or three ngspice each; at 19 runnable processes on 8
+# cores each whole-top run took 15 % more CPU than at 7 (doc/run_time.rst). The slots are
+# lock files in the machine's temporary folder, so a fault's copy of the project shares them.
+SLOT_FOLDER = Path(tempfile.gettempdir()) / f"mbatspc-ngspice-slots-{os.getuid()}"
+SLOT_WAIT = 0.2
+
+
+def slot_count():
+    return max(1, int(os.environ.get("MBATSPC_NGSPICE_SLOTS") or os.cpu_count() or 1))
+
+
+@contextlib.contextmanager
+def machine_slot(folder=None, count=None):
+    """Hold one of count slots (a core each by default) while an ngspice runs; wait for one."""
+    folder = Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    count = count or slot_count()
+    order = list(range(count))
+    random.shuffle(order)
+    while True:
+        for index in order:
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_WAIT)
 
 
 def corners():
@@ -127,7 +168,7 @@ def ngspice(deck, folder, timeout=None):
             (folder / "spiceinit").mkdir(exist_ok=True)
             (folder / "spiceinit" / ".spiceinit").write_text(spiceinit_text())
     log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
+    with machine_slot(), open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, env=env, timeout=timeout)
     text = log.read_text(errors="replace")

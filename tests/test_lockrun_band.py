@@ -1,0 +1,31 @@
+"""The lock-point band search walks to a band far off the nominal one, several bands at a time."""
+
+import numpy as np
+import pytest
+
+from mbatspc import lockrun, ring
+
+
+def fake_ring(scale):
+    """run_band on a ring whose bands step by 9 % and whose band 0 runs at scale x 1.85 GHz at vmid."""
+    calls = []
+
+    def run_band(band, vctrls, corner_name=None, name="ring", **_):
+        calls.append(band)
+        return [dict(band=band, vctrl=v, frequency=scale * 1.85e9 * ring.BAND_RATIO ** band * (1 + 0.6 * (v - 0.35)))
+                for v in vctrls]
+
+    return run_band, calls
+
+
+@pytest.mark.parametrize("scale, expected", [(1.0, 4), (0.7, 8), (1.25, 1)])
+def test_band_search_finds_the_band_nearest_vmid(monkeypatch, scale, expected):
+    run_band, calls = fake_ring(scale)
+    monkeypatch.setattr(ring, "run_band", run_band)
+    found = lockrun.ring_band("tt", 3, "test", log=lambda line: None)
+    frequency = scale * 1.85e9 * ring.BAND_RATIO ** np.arange(16)
+    # each band passes 2.5 GHz this far from vmid; the search takes the nearest
+    assert found.band == int(np.argmin(np.abs((2.5e9 / frequency - 1) / 0.6)))
+    assert found.band == expected
+    assert len(calls) == len(set(calls))
+    assert {found.band - 1, found.band + 1} & set(ring.BANDS) <= set(calls)

@@ -42,7 +42,7 @@ From reset the controller enables the bias, ring and divider, holds vctrl and C1
 | Controller | `rtl/mbatspc_ctrl.sv` and one file a module | ref_clk div_out rst_n addr wdata write rdata en div_rst_n pfd_en cal calb pre_lo pre_mid pre_hi band icp p s lock cal_fail ref_lost mon_flag |
 | Model | `model/loop.sp`, `model/ring_phase.va`, `model/mbatspc_cosim.sv`, fitted by `mbatspc/fit.py` | the whole loop with the controller inside through d_cosim |
 
-The split lock runs (`benches/lockc.py`) and the agreement bench (`benches/agree.py`) hold the whole transistor top against the model at every corner, the noise budget (`mbatspc/noise.py`) estimates the jitter by source, and the mismatch run (`mbatspc/mismatch.py`) gives the static phase and the reference spur. The controller goes through the kit's stock OpenROAD flow (`flow/`, run by `benches/flow.py` at the slow and fast corners with a 5 % derate), and four planted faults in `tests/faults/` (a filter capacitor, the prescaler's merged gate, the lock detector's running sum and the flow's routing) must each turn a passing row into a failing one. `signoff/pending` lists every row and part that is still open.
+The split lock runs (`benches/lockc.py`) and the agreement bench (`benches/agree.py`) hold the whole transistor top against the model at every corner, the noise budget (`mbatspc/noise.py`) estimates the jitter by source, and the mismatch run (`mbatspc/mismatch.py`) gives the static phase and the reference spur. The controller goes through the kit's stock OpenROAD flow (`flow/`, run by `benches/flow.py` at the slow and fast corners with a 5 % derate), and four planted faults in `tests/faults/` (the resistor of the ring's bias filter, the prescaler's merged gate, the lock detector's running sum and the flow's routing) must each turn a passing row into a failing one. `signoff/pending` lists every row and part that is still open.
 
 ## Results
 
