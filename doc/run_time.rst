@@ -470,5 +470,76 @@ transistor run took 1184 to 1187 s of analysis. The transistors' e(k) was the
 same to the printed digit (peak 1.912 ps, residual 1.910 ps); the model's moved
 by up to 0.04 ps (peak 1.626 against 1.610 ps, residual 1.568 against
 1.555 ps), so peak_error_pct read 14.99 against 15.82 and residual_error_pct
-17.92 against 18.57. The model's runs end 60 ns sooner, and ngspice's steps
-near a run's end depend on where it ends.
+17.92 against 18.57. In the whole CI run of a57b021 below, the same bench at ff
+printed 15.82 and 18.57 again, the figures of 56d90d3, so the shorter runs did
+not move them there; why the single run above differed by up to 0.04 ps on the
+model's side was not found.
+
+The whole CI run with these changes (clean clone of
+commit a57b021, 2026-12-23, 8 cores, nothing else running) took 5091 s of wall
+time and ended ``SIGNOFF PASS``, faults included. Each bench's own wall and
+CPU time as it printed them (the prescaler and power benches print no wall
+time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt wall / CPU (s)
+     - ss wall / CPU (s)
+     - ff wall / CPU (s)
+   * - osc
+     - 763 / 598
+     - 991 / 715
+     - 568 / 567
+   * - prescaler
+     - - / 138
+     - - / 119
+     - - / 164
+   * - divider
+     - 1232 / 1190
+     - 1079 / 1021
+     - 1606 / 1429
+   * - divider_ends
+     - 738 / 479
+     - 788 / 467
+     - 895 / 491
+   * - divider_frac
+     - 967 / 518
+     - 662 / 443
+     - 912 / 617
+   * - loop
+     - 1801 / 1793
+     - 
+     - 
+   * - power
+     - - / 576
+     - 
+     - 
+   * - model
+     - 1996 / 2291
+     - 2542 / 1601
+     - 1492 / 1532
+   * - lockc
+     - 858 / 1551
+     - 1176 / 1798
+     - 1536 / 1830
+   * - agree
+     - 2100 / 2759
+     - 2334 / 2851
+     - 2113 / 2988
+   * - logic
+     - 673 / 553
+     - 
+     - 
+   * - flow
+     - 605 / 811
+     - 
+     - 
+
+The benches' CPU times add up to 31,890 s against 47,547 s in the run of
+56d90d3. The spec check took 4426 s, with the fractional divider run at ff
+alone on the machine for its last 12 minutes (signoff starts the project's own
+rows last), and the faults check 635 s, the model bench at tt for the jitter
+fault setting its length. The four faults run after every bench has finished,
+each in its own copy of the project.

@@ -46,7 +46,7 @@ The split lock runs (`benches/lockc.py`) and the agreement bench (`benches/agree
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone of commit 56d90d3 (2026-12-23, this machine's 8 cores, empty HOME), with doubled wire loads (wire = 2) at every corner. It ended `SIGNOFF PASS` with exit 0 after 8605 s: all 34 rows met, the four faults caught, and the stretch row static_phase, which gates nothing, printed as missed. The wall time is past the 120 minutes that CI allows (`doc/run_time.rst`, `doc/failures.rst`, pending row ci-time). The limits are the specification's. The margins that the doubled loads leave against the loads as estimated are in `doc/margins.rst`.
+The figures below are from one whole run of `.ci/run` on a clean clone of commit a57b021 (2026-12-23, this machine's 8 cores, empty HOME, wall time 5091 s), with doubled wire loads (wire = 2) at every corner. It ended `SIGNOFF PASS` with exit 0 after 5091 s (spec check 4426 s, faults 635 s): all 34 rows met, the four faults caught, and the stretch row static_phase, which gates nothing, printed as missed. The limits are the specification's. The margins that the doubled loads leave against the loads as estimated are in `doc/margins.rst`.
 
 | Row | Figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The figures below are from one whole run of `.ci/run` on a clean clone of commit
 | divide_ratios | divider.ratios_ok | ≥ 115 | 115 | 115 | 115 | schematic |
 | divide_ends (own row) | divider_ends.ends_ok | ≥ 46 | 46 | 46 | 46 | schematic, band 0 at 0.20 V and band 15 at 0.50 V |
 | lock_typical | loop.lock_error_ps | ≤ 20 ps | 13.97 (2 ps step) |  |  | schematic, whole loop |
-| lock_settle | lockc.lock_error_ps | ≤ 20 ps | 7.17 | 6.92 | 6.96 | fitted ring and divider with the schematic PFD, pump, filter and bias |
+| lock_settle | lockc.lock_error_ps | ≤ 20 ps | 7.17 | 6.90 | 6.89 | fitted ring and divider with the schematic PFD, pump, filter and bias |
 | lock_count, lock_sign | lockc.count_error, sign_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic top, ten cycles from lock with ±20 ps |
 | power | power.total_mw | ≤ 20 mW | 2.83 at 4.5 GHz |  |  | schematic, 1 ps step |
 | bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.38, 5.52 | 5.43, 5.68 | 5.52, 5.52 | model fitted at the corner |
@@ -65,8 +65,8 @@ The figures below are from one whole run of `.ci/run` on a clean clone of commit
 | monitor_detect | model.detect_us | ≤ 3 µs | 1.43 | 2.45 | 1.14 | model with the RTL |
 | monitor_quiet | model.false_flags | 0 | 0 | 0 | 0 | model with the RTL |
 | jitter, jitter_stretch | model.jitter_ps | ≤ 4 ps (stretch 3) | 1.88 (an estimate) |  |  | noise budget on the model fitted at tt |
-| ref_spur | model.spur_dbc | ≤ -35 dBc at ss |  | -90.6 |  | schematic PFD and pump with ten mismatch seeds, the fitted ring's gain |
-| static_phase (stretch) | model.static_phase_ps | ≤ 10 ps | 71.4 | 40.1 | 83.9 | the same mismatch runs, worst seed: not met (printed, gates nothing) |
+| ref_spur | model.spur_dbc | ≤ -35 dBc at ss |  | -90.5 |  | schematic PFD and pump with ten mismatch seeds, the fitted ring's gain |
+| static_phase (stretch) | model.static_phase_ps | ≤ 10 ps | 71.1 | 39.5 | 83.7 | the same mismatch runs, worst seed: not met (printed, gates nothing) |
 | model_peak, model_residual | agree.peak_error_pct, residual_error_pct | ≤ 20 % | 4.96, 14.26 | 1.02, 4.69 | 15.82, 18.57 | model against the schematic top, 20 ps step |
 | flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns | ≥ 0, ≥ 0 ns | 0.0152, 0.0233 (slow and fast libraries) |  |  | routed controller, OpenROAD flow, 5 % derate |
 | flow_route | flow.route_violations | 0 | 0 |  |  | routed controller |
@@ -78,7 +78,7 @@ The figures below are from one whole run of `.ci/run` on a clean clone of commit
 
 ![Phase noise by source at 4.5 GHz, tt, an estimate](doc/plots/phase_noise_tt.png)
 
-The model bench also prints `static_phase_nominal_ps` (4.059, 6.886, 2.428 ps at tt, ss and ff in that run), the fitted pump's nominal offset without mismatch. The whole datasheet, with every row's margin at each corner, is `doc/datasheet.rst`.
+The model bench also prints `static_phase_nominal_ps` (4.06, 6.89 and 2.43 ps at tt, ss and ff in that run), the fitted pump's nominal offset without mismatch. The whole datasheet, with every row's margin at each corner, is `doc/datasheet.rst`.
 
 ## Getting started
 
@@ -92,7 +92,7 @@ and the tests (the known-answer tests, lint, synthesis and the reset test of the
 
     bash .ci/install && make test
 
-`make test` is the command that CI runs (`.ci/run`). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every miss is on the pending list, which is the state of the project today.
+`make test` is the command that CI runs (`.ci/run`). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every miss is on the pending list; the last whole CI run (commit a57b021) ended `SIGNOFF PASS`.
 
 Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`, `make bias_noise`, `make model`), run the whole transistor lock transient with its plot (`make loop`, about half an hour), the split lock and agreement runs (`make lockc`, `make agree`), the mismatch run (`make mismatch`) and the noise budget (`make noise`), and, outside CI, the crossings (`make crossings`) and the wire-load margins (`make margins`), check and exercise the controller (`make rtl-check`, `make logic`), run its OpenROAD flow with the picture in `doc/plots/controller.png` (`make flow`), compare the merged prescaler with a gated-feedback one at every corner (`make prescaler-compare`), write the datasheet from a sign-off run (`make datasheet RUN_NAME=...`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
 
