@@ -23,8 +23,8 @@ class SimulationError(RuntimeError):
 
 
 # One ngspice a core over every bench that runs at once. signoff starts a bench for each
-# free core and our benches run two or three ngspice each; at 19 runnable processes on 8
-# cores each whole-top run took 15 % more CPU than at 7 (doc/run_time.rst). The slots are
+# free core and our benches run two or three ngspice each; at about 20 runnable processes on
+# 8 cores each whole-top run took 11 to 22 % more CPU than near 8 (doc/run_time.rst). The slots are
 # lock files in the machine's temporary folder, so a fault's copy of the project shares them.
 SLOT_FOLDER = Path(tempfile.gettempdir()) / f"mbatspc-ngspice-slots-{os.getuid()}"
 SLOT_WAIT = 0.2
