@@ -24,6 +24,8 @@ SOURCE_OHMS = 2e3
 BIT_EDGE = 20e-12
 CLOCK_START = 100e-12
 RELEASE = 1.0e-9
+# about the middle of the 2.4 to 5.4 input periods from release to the first divided rise
+FIRST_LOAD = 4
 SIGNALS = ["v(ck)", "v(dout)", "v(xdut.pout)", "v(xdut.mc)", "i(vdiv)"]
 # maximum step as a fraction of the input period, coarse first
 STEPS_PER_PERIOD = [50, 200]
@@ -49,11 +51,12 @@ def fractional_ratios():
 def schedule(period, ratios=RATIOS):
     """Times at which each ratio's bits are applied, and the end of the run.
 
-    The first load comes at the first counter clock after reset release, so it
-    is known to within one prescaler cycle. Each later ratio is applied half-way
-    through the output period before its own, where the counter reads neither
-    P nor S, so that uncertainty is far inside the window."""
-    first_load = RELEASE + 2 * period
+    The counters leave reset on the first falling pout edge after release and
+    load on the next rising one, so the first load is known to within one
+    prescaler cycle. Each later ratio is applied half-way through the output
+    period before its own, where the counter reads neither P nor S, so that
+    uncertainty is far inside the window."""
+    first_load = RELEASE + FIRST_LOAD * period
     starts = [0.0]
     load = first_load
     for ratio in ratios[:-1]:

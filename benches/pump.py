@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,28 @@ PULSE_WINDOW = 2.5e-9
 PULSE_STOP = 10e-9
 PROBE_HZ = 100e6
 STEP_TIMES = (50e-9, 250e-9, 450e-9)
+# currents in pulses: the balance settles with both pairs off, then 2 ns up and 2 ns down
+MATCH_SETTLE = 60e-9
+MATCH_PULSE = 2e-9
+MATCH_GAP = 3e-9
+MATCH_POINT = 70e-9
+MATCH_SKIP = 0.5e-9
+# balance loop: lock pulses at the reference rate, a code step, then long up pulses
+PERIOD = 4e-9
+RESET = 60e-12
+OFFSET = 800e-12
+BALANCE_CODES = (5, 15)
+BALANCE_STEPS = (100e-9, 300e-9)
+BALANCE_PROBES = (500e-9, 900e-9)
+SETTLE_PCT = 0.5
+HOLD_OHM = 200e3
+UNIT_SCALE = 1
+# the slow crossing with low passives: code 15 at vctrl 0.5 V left the source the least room
+CROSSING_CORNER = "ss"
+CROSSING_SCALE = 0.8
+LOOP_POINTS = 10
+LOOP_START = 1e3
+LOOP_STOP = 10e9
 
 
 class BenchError(RuntimeError):
@@ -39,16 +62,16 @@ def circuit(header, netlist, vctrl_line, en_line="Ven en 0 {vdd}", extra=""):
     return f"""* pump bench
 .include {header}
 .include {netlist}
-* The first operating point at ff stalls on the enable inverter without a shunt. 1 Tohm on
-* every node moves no figure.
-.options method=trap itl1=500 rshunt=1e12
+* The first operating point stalls without a shunt on every node, at ff on the enable
+* inverter and at the slow, cold crossing with the pump's balance idle. 10 Gohm moves no figure.
+.options method=trap itl1=500 rshunt=1e10
 
 Vbias vddb 0 {{vdd}}
 Vpump vddp 0 {{vdd}}
 {en_line}
 
 Xbias en icpb iampb iosc vlo vmid vhi vddb 0 bias
-Vicp icpb icp_ref 0
+{unit_lines()}
 Viamp iampb iamp 0
 * ring's reference diode
 Nosc iosc iosc 0 0 nmos_lvt l=40n nfin=4
@@ -81,6 +104,16 @@ Cw_vctrl vctrl 0 {{1f*wire}}
 """
 
 
+def unit_lines():
+    """The bias block's icp_ref into the pump, or, for a sizing trial, a multiple of it."""
+    if UNIT_SCALE == 1:
+        return "Vicp icpb icp_ref 0"
+    return f"""* sizing trial: the pump's unit current {UNIT_SCALE} times the bias block's
+Vicp icpb icpd 0
+Nicpd icpd icpd 0 0 nmos_lvt l=100n nfin=10
+Ficp 0 icp_ref Vicp {UNIT_SCALE}"""
+
+
 def static_switches(vdd):
     return f"""Vup up 0 0
 Vupb upb 0 {vdd}
@@ -101,12 +134,6 @@ def set_state(state, vdd):
 
 def dc_deck(header, netlist, vdd, vmid):
     lines = [circuit(header, netlist, "Vvc vctrl 0 0.35") + static_switches(vdd), ".control"]
-    for code in CODES:
-        lines.append(set_code(code, vdd))
-        for state in ("up", "dn"):
-            lines += [set_state(state, vdd),
-                      f"dc vvc {WINDOW[0]} {WINDOW[-1]} {WINDOW[1] - WINDOW[0]:.4f}",
-                      f"wrdata dc_{code}_{state}.txt i(vvc)"]
     # static power: code 5, idle, vctrl at vmid
     lines += [set_code(NOMINAL_CODE, vdd), set_state("off", vdd), f"alter vvc dc = {vmid}", "op",
               "print i(vbias) i(vpump) i(vicp) i(viamp) v(vlo) v(vmid) v(vhi)"]
@@ -196,11 +223,9 @@ def pulse_points(vdd, starts_widths, active_high=True):
     return points
 
 
-def pulse_deck(header, netlist, vdd):
+def drivers(vdd, ups, dns):
     """Up and dn from the PFD's output stage: PWL edges behind two inverters each."""
-    ups = [(start, up) for start, up, _ in PULSES.values()]
-    dns = [(start, dn) for start, _, dn in PULSES.values() if dn]
-    drivers = f"""
+    return f"""
 {sim.driver("bench_drv", "lvt", (2, 4))}
 Vdrv vddd 0 {{vdd}}
 Vsup supsrc 0 pwl({pwl(pulse_points(vdd, ups))})
@@ -216,9 +241,195 @@ Cw_upb upb 0 {{1f*wire}}
 Cw_dn dn 0 {{1f*wire}}
 Cw_dnb dnb 0 {{1f*wire}}
 """
-    deck = circuit(header, netlist, f"Vvc vctrl 0 {PULSE_VCTRL}", extra=drivers)
+
+
+def pulse_deck(header, netlist, vdd):
+    ups = [(start, up) for start, up, _ in PULSES.values()]
+    dns = [(start, dn) for start, _, dn in PULSES.values() if dn]
+    deck = circuit(header, netlist, f"Vvc vctrl 0 {PULSE_VCTRL}", extra=drivers(vdd, ups, dns))
     deck += ".control\n" + set_code(NOMINAL_CODE, vdd) + f"\ntran 0.5p {PULSE_STOP:.3e}\nwrdata pulse.txt i(vvc)\n.endc\n.end\n"
     return deck
+
+
+def match_starts(index):
+    start = index * MATCH_POINT + MATCH_SETTLE
+    return start, start + MATCH_PULSE + MATCH_GAP
+
+
+def match_deck(header, netlist, vdd, code):
+    """vctrl stepped over the window; at each point the balance settles, then one up and one down pulse."""
+    points = [(0.0, WINDOW[0])]
+    for index, volts in enumerate(WINDOW[1:], start=1):
+        points += [(index * MATCH_POINT, WINDOW[index - 1]), (index * MATCH_POINT + 1e-9, volts)]
+    ups = [(match_starts(index)[0], MATCH_PULSE) for index in range(len(WINDOW))]
+    dns = [(match_starts(index)[1], MATCH_PULSE) for index in range(len(WINDOW))]
+    deck = circuit(header, netlist, f"Vvc vctrl 0 pwl({pwl(points)})", extra=drivers(vdd, ups, dns))
+    # gear as in the mismatch run: trap stopped on a pulse edge at ss with "timestep too small"
+    deck = deck.replace(".options method=trap", ".options method=gear chgtol=1e-16")
+    # R-C1 opened, as in calibration, so vctrl's steps charge C2 alone and settle before the pulses
+    deck = deck.replace("Vcal cal 0 0", "Vcal cal 0 {vdd}").replace("Vcalb calb 0 {vdd}", "Vcalb calb 0 0")
+    deck += (".control\n" + set_code(code, vdd) + f"\ntran 1p {len(WINDOW) * MATCH_POINT:.4e} 0 20p\n"
+             + f"wrdata match_{code}.txt i(vvc)\n.endc\n.end\n")
+    return deck
+
+
+def match_figures(folder, codes=CODES):
+    """Up and down currents in pulses, with the balance settled, over the window at each code."""
+    currents = {}
+    for code in codes:
+        data = load(folder / f"match_{code}.txt", 1)
+        time, current = data[:, 0], data[:, 1]
+        for index in range(len(WINDOW)):
+            # the idle current just before the pulses (switch leakage, C2 settling) is not the pump's
+            first = match_starts(index)[0]
+            quiet = (time > first - 5e-9) & (time < first - 0.5e-9)
+            if np.count_nonzero(quiet) < 3:
+                raise BenchError(f"code {code}, {WINDOW[index]} V: no idle points before the pulses")
+            baseline = float(np.mean(current[quiet]))
+            for state, start in zip(("up", "dn"), match_starts(index)):
+                inside = (time > start + MATCH_SKIP) & (time < start + MATCH_PULSE - 0.1e-9)
+                if np.count_nonzero(inside) < 5:
+                    raise BenchError(f"code {code}, {WINDOW[index]} V, {state}: too few points")
+                value = float(np.mean(current[inside])) - baseline
+                currents[code, state, index] = value if state == "up" else -value
+    figures, worst = {}, 0.0
+    for code in codes:
+        for index in range(len(WINDOW)):
+            up, dn = currents[code, "up", index], currents[code, "dn", index]
+            if up <= 0 or dn <= 0:
+                raise BenchError(f"code {code} at {WINDOW[index]} V: a current has the wrong sign")
+            worst = max(worst, abs(up - dn) / (0.5 * (up + dn)))
+    figures["mismatch_max_pct"] = 100 * worst
+    if codes != CODES:
+        return figures
+    vmid_index = int(np.argmin(np.abs(WINDOW - 0.35)))
+    figures["icp_up_ua"] = currents[NOMINAL_CODE, "up", vmid_index] * 1e6
+    figures["icp_dn_ua"] = currents[NOMINAL_CODE, "dn", vmid_index] * 1e6
+    for code in (0, 15):
+        figures[f"icp_code{code}_ua"] = 0.5e6 * (currents[code, "up", vmid_index] + currents[code, "dn", vmid_index])
+    return figures
+
+
+def lock_pulses(start, stop, up_width):
+    count = int(round((stop - start) / PERIOD))
+    ups = [(start + k * PERIOD, up_width) for k in range(count)]
+    dns = [(start + k * PERIOD + up_width - RESET, RESET) for k in range(count)]
+    return ups, dns
+
+
+def probe_pulses(start):
+    return [(start, MATCH_PULSE)], [(start + MATCH_PULSE + MATCH_GAP, MATCH_PULSE)]
+
+
+def balance_deck(header, netlist, vdd):
+    """Lock pulses at vmid with the code stepped up and back, then up pulses 800 ps ahead of down.
+
+    Each part ends in a probe (2 ns up, 2 ns down) that reads the currents the balance left."""
+    ups, dns = [], []
+    for part in (lock_pulses(PERIOD, BALANCE_PROBES[0] - PERIOD, RESET), probe_pulses(BALANCE_PROBES[0]),
+                 lock_pulses(BALANCE_PROBES[0] + 3 * PERIOD, BALANCE_PROBES[1] - PERIOD, RESET + OFFSET),
+                 probe_pulses(BALANCE_PROBES[1])):
+        ups += part[0]
+        dns += part[1]
+    low, high = BALANCE_CODES
+    first, second = BALANCE_STEPS
+    deck = circuit(header, netlist, f"Vvc vctrl 0 {PULSE_VCTRL}", extra=drivers(vdd, ups, dns))
+    for k in range(4):
+        a, b = ((low >> k) & 1) * vdd, ((high >> k) & 1) * vdd
+        points = [(0, a), (first, a), (first + EDGE, b), (second, b), (second + EDGE, a)]
+        deck = deck.replace(f"Vicp{k} icp{k} 0 0", f"Vicp{k} icp{k} 0 pwl({pwl(points)})")
+    deck = deck.replace(".options method=trap", ".options method=gear chgtol=1e-16")
+    deck += (f".control\ntran 1p {BALANCE_PROBES[1] + 3 * PERIOD:.4e} 0 20p\n"
+             "wrdata balance.txt i(vvc) v(xcp.dump) v(xcp.vbuf) v(xcp.vbp)\n.endc\n.end\n")
+    return deck
+
+
+def loop_cell(netlist, broken):
+    """The pump as cp_loop with a test current into dump; broken also opens the balance loop at
+    vbp for AC (a large inductor from the amplifier's output), leaving its operating point."""
+    text = Path(netlist).read_text()
+    start = text.find(".subckt cp ")
+    end = text.find(".ends cp", start)
+    if start < 0 or end < 0:
+        raise BenchError("no .subckt cp in the netlist")
+    lines = text[start:end].splitlines()
+    lines[0] = lines[0].replace(".subckt cp ", ".subckt cp_loop ", 1)
+    outputs = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if broken and len(words) > 1 and words[0][0] in "Nn" and words[1] == "vbp":
+            words[1] = "vbp_amp"
+            lines[index] = " ".join(words)
+            outputs += 1
+    if broken and outputs == 0:
+        raise BenchError("no device drives vbp in the pump")
+    extra = ["Iloop vss dump dc 0 ac 1"] + (["Lbreak vbp_amp vbp 1e9"] if broken else [])
+    return "\n".join(lines + extra) + "\n.ends cp_loop\n"
+
+
+def loop_deck(header, netlist, vdd, broken):
+    """Both pairs off at vmid, as between pulses: dump's impedance with the balance closed or opened."""
+    name = "open" if broken else "closed"
+    deck = circuit(header, netlist, f"Vvc vctrl 0 {PULSE_VCTRL}", extra=loop_cell(netlist, broken))
+    deck = deck.replace("iamp vctrl vddp 0 cp\n", "iamp vctrl vddp 0 cp_loop\n")
+    deck += static_switches(vdd)
+    deck += (".control\n" + set_code(NOMINAL_CODE, vdd) + f"\nac dec {LOOP_POINTS} {LOOP_START:.3e} {LOOP_STOP:.3e}\n"
+             f"wrdata loop_{name}.txt real(v(xcp.dump)) imag(v(xcp.dump))\n.endc\n.end\n")
+    return deck
+
+
+def loop_figures(folder):
+    """Balance loop gain T = Z_open / Z_closed - 1 at dump: DC gain, unity-gain frequency, phase margin."""
+    rows = {}
+    for name in ("open", "closed"):
+        data = load(folder / f"loop_{name}.txt", 2)
+        rows[name] = (data[:, 0], data[:, 1] + 1j * data[:, 3])
+    frequency = rows["open"][0]
+    if frequency.shape != rows["closed"][0].shape or not np.allclose(frequency, rows["closed"][0]):
+        raise BenchError("the open and closed loop runs have different frequencies")
+    gain = rows["open"][1] / rows["closed"][1] - 1
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if magnitude[0] < 10 or below.size == 0:
+        raise BenchError(f"balance loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz has no crossing")
+    k = int(below[0])
+    crossing = float(np.exp(np.interp(0.0, np.log(magnitude[k - 1:k + 1][::-1]), np.log(frequency[k - 1:k + 1][::-1]))))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    margin = 180 + float(np.interp(np.log(crossing), np.log(frequency), phase))
+    return {"balance_gain_db": 20 * float(np.log10(magnitude[0])), "balance_ugf_mhz": crossing / 1e6,
+            "balance_pm_deg": margin}
+
+
+def probe_ratio(time, current, start):
+    values = []
+    for begin in (start, start + MATCH_PULSE + MATCH_GAP):
+        inside = (time > begin + MATCH_SKIP) & (time < begin + MATCH_PULSE - 0.1e-9)
+        if np.count_nonzero(inside) < 5:
+            raise BenchError(f"probe at {begin * 1e9:.1f} ns: too few points")
+        values.append(abs(float(np.mean(current[inside]))))
+    return values[0] / values[1] - 1
+
+
+def balance_figures(folder, rscale, icp_max):
+    """Settling of the balance after each code step, and the probes' up against down."""
+    data = load(folder / "balance.txt", 4)
+    time, current, dump, vbuf = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    # mismatch read where dump rests, halfway between lock pulses
+    samples = np.arange(1.5 * PERIOD, BALANCE_PROBES[0] - PERIOD, PERIOD)
+    mismatch = np.interp(samples, time, dump - vbuf) / (HOLD_OHM * rscale)
+    settle = 0.0
+    for at, until in ((BALANCE_STEPS[0], BALANCE_STEPS[1]), (BALANCE_STEPS[1], BALANCE_PROBES[0] - PERIOD)):
+        after = (samples > at) & (samples < until)
+        series = mismatch[after]
+        if series.size < 10:
+            raise BenchError(f"the balance after {at * 1e9:.0f} ns has {series.size} samples")
+        outside = np.nonzero(np.abs(series) > SETTLE_PCT / 100 * icp_max)[0]
+        if outside.size and outside[-1] >= series.size - 3:
+            raise BenchError(f"the balance did not settle after the step at {at * 1e9:.0f} ns")
+        settle = max(settle, (samples[after][outside[-1] + 1] - at) if outside.size else 0.0)
+    lock, offset = (probe_ratio(time, current, start) for start in BALANCE_PROBES)
+    return {"balance_settle_ns": settle * 1e9, "balance_lock_pct": 100 * lock, "balance_offset_pct": 100 * offset,
+            "balance_offset_shift_pct": 100 * (offset - lock)}
 
 
 def load(path, columns):
@@ -237,29 +448,9 @@ def run(name, text, folder):
     return sim.ngspice(deck, folder)
 
 
-def dc_figures(folder, log, entry):
-    # i(vvc) is the current the pump pushes into vctrl: up positive, dn negative
-    currents = {}
-    for code in CODES:
-        for state in ("up", "dn"):
-            data = load(folder / f"dc_{code}_{state}.txt", 1)
-            if len(data) != len(WINDOW) or not np.allclose(data[:, 0], WINDOW, atol=1e-6):
-                raise BenchError(f"dc_{code}_{state}: sweep points {data[:, 0]}")
-            currents[code, state] = data[:, 1] if state == "up" else -data[:, 1]
+def dc_figures(log, entry):
+    """Idle power and the leakage into vctrl with both switch pairs off."""
     figures = {}
-    vmid_index = int(np.argmin(np.abs(WINDOW - 0.35)))
-    up5, dn5 = currents[NOMINAL_CODE, "up"], currents[NOMINAL_CODE, "dn"]
-    figures["icp_up_ua"] = up5[vmid_index] * 1e6
-    figures["icp_dn_ua"] = dn5[vmid_index] * 1e6
-    worst = 0.0
-    for code in CODES:
-        up, dn = currents[code, "up"], currents[code, "dn"]
-        if np.any(up <= 0) or np.any(dn <= 0):
-            raise BenchError(f"code {code}: a current has the wrong sign")
-        worst = max(worst, float(np.max(np.abs(up - dn) / (0.5 * (up + dn)))))
-    figures["mismatch_max_pct"] = 100 * worst
-    for code in (0, 15):
-        figures[f"icp_code{code}_ua"] = 0.5 * (currents[code, "up"][vmid_index] + currents[code, "dn"][vmid_index]) * 1e6
     values = sim.printed(log, ["i(vbias)", "i(vpump)", "leak_low", "leak_high"], BenchError)
     figures["power_mw"] = -entry["vdd"] * (values["i(vbias)"] + values["i(vpump)"]) * 1e3
     figures["leak_na_max"] = 1e9 * max(abs(values["leak_low"]), abs(values["leak_high"]))
@@ -346,15 +537,36 @@ def pulse_figures(folder):
     return figures
 
 
+def crossing_header(folder, entry):
+    """The slow corner with its passives 20 % low instead of high, where the source has least room."""
+    low = dict(entry, params=dict(entry["params"], rscale=CROSSING_SCALE, cscale=CROSSING_SCALE))
+    path = Path(folder) / "crossing_header.spice"
+    path.write_text(sim.header_text(low))
+    return path
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name when signoff does not set one")
+    parser.add_argument("--unit-scale", type=float, default=1.0,
+                        help="sizing trial: the pump's unit current this many times the bias block's")
     args = parser.parse_args()
+    global UNIT_SCALE
+    UNIT_SCALE = args.unit_scale
+    started = time.time()
     entry, header, netlist, folder = sim.context("pump", args.corner)
     vdd = entry["vdd"]
     figures = {}
     log = run("dc", dc_deck(header, netlist, vdd, 0.5 * vdd), folder)
-    figures.update(dc_figures(folder, log, entry))
+    figures.update(dc_figures(log, entry))
+    for code in CODES:
+        run(f"match_{code}", match_deck(header, netlist, vdd, code), folder)
+    figures.update(match_figures(folder))
+    for broken in (False, True):
+        run(f"loop_{'open' if broken else 'closed'}", loop_deck(header, netlist, vdd, broken), folder)
+    figures.update(loop_figures(folder))
+    run("balance", balance_deck(header, netlist, vdd), folder)
+    figures.update(balance_figures(folder, entry["params"]["rscale"], figures["icp_code15_ua"] * 1e-6))
     run("preset", preset_deck(header, netlist, vdd), folder)
     figures["preset_ohm_max"] = preset_figure(folder)
     log = run("filter", filter_deck(header, netlist, vdd), folder)
@@ -367,8 +579,12 @@ def main():
     figures["preset_step_ns"] = step_figure(folder)
     run("pulse", pulse_deck(header, netlist, vdd), folder)
     figures.update(pulse_figures(folder))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    if entry["name"] == CROSSING_CORNER:
+        crossing = Path(folder) / "crossing"
+        crossing.mkdir(exist_ok=True)
+        run("match_15", match_deck(crossing_header(folder, entry), netlist, vdd, 15), crossing)
+        figures["crossing_mismatch_pct"] = match_figures(crossing, codes=[15])["mismatch_max_pct"]
+    sim.print_figures(figures, started)
 
 
 if __name__ == "__main__":

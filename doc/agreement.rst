@@ -170,12 +170,49 @@ per phase error was within 0.8 % of its DC current at every corner. The match
 therefore moved the model's figures by at most 0.06 ps, and at ff it moved
 them away from the transistors (see the last column below).
 
-Both sides agree within 0.2 ps up to k = 30 at every corner. After that the
-transistors' e(k) stays 0.4 to 0.5 ps above the model's until k = 60, which
-sets most of the residual error. A detector and pump run at tt with pin
-offsets from -31.5 to -1.5 ps gave the same 12.24 µA of charge per phase
-error as the wide offsets, so the pump's gain near zero error is not the
-cause. The cause was not traced further.
+Both sides agree within 0.2 ps up to k = 30 at every corner in these runs.
+After that the transistors' e(k) stays 0.4 to 0.5 ps above the model's until
+k = 60, which sets most of the residual error. A detector and pump run at tt
+with pin offsets from -31.5 to -1.5 ps gave the same 12.24 µA of charge per
+phase error as the wide offsets, so the pump's gain near zero error is not the
+cause.
+
+With the main-branch balanced pump the ff run missed both rows (peak and
+residual 20.50 and 20.22 %, ``python3 benches/agree.py --corner ff``,
+2026-12-23). Its model side was then run again on the same fit and the same
+transistor e(k) at other maximum steps (a script outside the project, not
+committed, calling ``lockrun.model_step_error``), and the model's tail moved
+with its step:
+
+.. list-table:: Model side of the ff run against the same transistor e(k) (peak 1.975 ps, e(40) 1.873 ps)
+   :header-rows: 1
+
+   * - Model's maximum step
+     - Peak (ps)
+     - e(40) (ps)
+     - peak_error_pct, residual_error_pct
+   * - 50 ps
+     - 1.571
+     - 1.494
+     - 20.50, 20.22
+   * - 5 ps
+     - 1.692
+     - 1.684
+     - 14.37, 10.07
+   * - 3 ps
+     - 1.961
+     - 1.898
+     - 0.73, 1.32
+
+The model's divided edges come through its detector and divider from a
+smooth oscillator, and a coarse step both moves those edges and lets the
+detector's pulses land late, so the tail that the transistors hold 0.4 to
+0.5 ps higher is mostly the model's own step error. The agreement's model
+runs now step at 3 ps (``lockrun.AGREE_STEP``). The step is not shown
+converged: a trial at 2 ps with the pump's gains taken from offsets within
+40 ps gave a tail within 0.07 ps of the 5 ps trial for k = 30 to 46 but an
+early part 0.25 ps apart, and one edge (k = 28) 2 ps off its neighbours. The
+model's other runs keep 50 ps.
 
 Results
 -------

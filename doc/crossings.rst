@@ -55,12 +55,15 @@ The benches are the ring with its bias block and loop loads in bands 0 and 15
 (``benches/osc.py --bands 0,15``), the prescaler (``benches/prescaler.py``),
 the divider at the band search's two ends (``benches/divider.py --ends-only``),
 the pump with its bias and filter (``benches/pump.py``) and the bias block with
-its start-up (``benches/bias.py``). Every run below is from 2026-12-22 and
-finished with exit 0. The runner keeps each run's command, start time, wall
-time and figures in ``build/crossings/CROSSING/BENCH/record.json``, and judges
-every record in that folder, so runs made in parts add up. It exits non-zero
-when a run fails or a row is missed, and its last pass printed four misses
-(the ring's tuning at slow_passives_low counts once for each ring bench).
+its start-up (``benches/bias.py``). The divider runs below are from
+2026-12-23, after the counters' reset synchroniser was added, and every other
+run is from 2026-12-22. Every run finished with exit 0. The runner keeps each
+run's command, start time, wall time and figures in
+``build/crossings/CROSSING/BENCH/record.json``, and judges every record in that
+folder, so runs made in parts add up. It exits non-zero when a run fails or a
+row is missed. Its pass of 2026-12-22 printed four misses (the ring's tuning at
+slow_passives_low counts once for each ring bench), and one of them, the
+divider's at slow_cold, is mended (see "Divider reset release" below).
 
 Results
 -------
@@ -144,7 +147,7 @@ in band 14 and 11.6 % in band 15, and every overlap lies between 42.8 and
      - 0.5 (lowest swept)
      - 0.5 (lowest swept)
 
-.. list-table:: Divider at the band search's two ends (14:20 to 14:51 UTC, 404 to 522 s each)
+.. list-table:: Divider at the band search's two ends (2026-12-23, 17:15 to 18:05 UTC, 524 to 733 s each)
    :header-rows: 1
 
    * - Figure
@@ -155,7 +158,7 @@ in band 14 and 11.6 % in band 15, and every overlap lies between 42.8 and
      - fast_passives_high
    * - ends_ok
      - 46
-     - **45** (N = 9 at the high end)
+     - 46
      - 46
      - 46
      - 46
@@ -167,7 +170,7 @@ in band 14 and 11.6 % in band 15, and every overlap lies between 42.8 and
      - 1.2854, 6.8320
    * - dout_high_min_periods
      -
-     - 3.01
+     - 3.00
      - 3.01
      - 3.01
      - 3.00
@@ -177,6 +180,20 @@ in band 14 and 11.6 % in band 15, and every overlap lies between 42.8 and
      - 0
      - 0
      - 0
+   * - run_s, cpu_s
+     -
+     - 691, 692
+     - 733, 593
+     - 524, 524
+     - 664, 665
+
+These four runs came from ``python3 -m mbatspc.crossings --crossings slow_cold
+--benches divider_ends --jobs 1`` and then ``python3 -m mbatspc.crossings
+--crossings fast_hot,slow_passives_low,fast_passives_high --benches
+divider_ends --jobs 1``, with the counters' reset synchroniser and the bench's
+``FIRST_LOAD`` of 4. On 2026-12-22, before the synchroniser, slow_cold read
+``ends_ok`` = 45, and the other figures in the table were the same apart from
+dout_high_min_periods 3.01 at slow_cold.
 
 .. list-table:: Pump with its bias and filter (14:15 to 14:20 UTC, 79 to 81 s each)
    :header-rows: 1
@@ -276,30 +293,117 @@ iosc moved to the VDD/R reference), and band 15 at 0.50 V is at least 5.72 GHz.
 The prescaler divides every rate that the ring can present, with at least
 5.0 GHz to spare (10.75 against 5.72 GHz at slow_passives_low).
 
+Divider reset release
+---------------------
+
+Until 2026-12-23 the counters' flip-flops left reset straight from ``rst_n``,
+and the divider missed its row at slow_cold. With N = 9 at 6.22 GHz the first
+divided period after the release lasted 11.16 input periods where 9 are due,
+so ``ends_ok`` read 45 (run of 2026-12-22). The bench judges N = 9 from that
+period because N = 9 comes first in its schedule, and every later period was
+right. The same command on the unchanged tree on 2026-12-23 at 16:32 UTC
+(``SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_WIRE=2 python3 benches/divider.py
+--ends-only --corner ss``, 543 s) gave the same 45 and the same 11.16.
+
+At this crossing a pout rising edge crosses mid-supply 6 ps before ``rst_n``
+does, so ``rst`` falls while the counters' clock ``ck`` rises. The TSPC second
+stages are then only partly precharged, and the flip-flops that load a 0
+(``c1b`` and ``doutb`` at N = 9) stall at 0.2 to 0.3 V for the whole
+prescaler cycle. ``dout`` creeps past mid-supply 2.2 input periods early, and
+the counters load properly on the next edge. In the product ``div_rst_n`` is
+released by the controller on the reference clock with no timing to pout, so
+the first period could be wrong at any corner. Nothing counts that period,
+since the band search settles for 8 cycles before it counts and pfd_en rises
+only after calibration.
+
+The counters now take ``rst_n`` through a reset synchroniser
+(``counter_reset_sync`` in ``spice/counter.sp``). It is a static master-slave
+flip-flop on pout's falling edge, and ``rst_n`` clears both of its latches at
+once through NAND gates. ``rst`` therefore still rises as soon as ``rst_n``
+falls, but it falls only after a falling pout edge. mc is low in reset, so pout
+is high for one input period and low for two, and ``rst`` has those two
+periods to settle before the counters next sample. Every node of the
+synchroniser is driven in both clock phases, because reset can last any time
+and pout may be stopped during it. The synchroniser adds 25 devices and one
+1-fin inverter on ``ck``, which moved ``mc`` by 1 ps at slow_cold (96 against
+95 ps after pout at 6.22 GHz).
+
+The first load now comes up to one prescaler cycle later than before, and the
+first divided rise comes 2.4 to 5.4 input periods after the release at
+slow_cold and 6.22 GHz. ``benches/divider.py`` now expects the first load 4
+input periods after the release (``FIRST_LOAD``), where it expected 2. With the
+old figure the last output period of the grid could end after the run, and
+ratio 31 at 3.75 GHz failed at ff (``doc/failures.rst``).
+
+The locked corners were checked with the final netlist and bench on
+2026-12-23, one bench at one corner each.
+
+.. list-table:: Divider at the locked corners with the synchroniser (2026-12-23)
+   :header-rows: 1
+
+   * - Command
+     - Start (UTC)
+     - Figures
+     - run_s, cpu_s
+   * - ``python3 benches/divider.py --ends-only --corner tt``
+     - 17:15
+     - ends_ok 46 (limit 46), end_low_ghz 1.4927, end_high_ghz 6.6285,
+       dout_high_min_periods 3.01, reset_faults 0
+     - 581, 582
+   * - ``python3 benches/divider.py --fractional --corner ss``
+     - 17:27
+     - frac_ok 64 of 64 (limit 64), frac_mc_slack_ps 358.1,
+       dout_high_min_periods 3.03, reset_faults 0
+     - 545, 538
+   * - ``python3 benches/divider.py --no-ends --corner ff``
+     - 17:27
+     - ratios_ok 115 (limit 115), mc_slack_ps 452.1, power_mw 0.0221,
+       dout_high_min_periods 3.01, reset_faults 0
+     - 1600, 1574
+
+Before ``FIRST_LOAD`` was raised, the same tt and ss commands (16:45 UTC) gave
+the same ends_ok and frac_ok, and the ff command (16:55 UTC) gave
+ratios_ok 114.
+
+The release was also swept over one prescaler cycle at slow_cold, 6.2215 GHz
+and N = 9, with a deck of the bench's own form (ratio bits held, 14 to 40
+input periods after the release, one run for each release time). The script
+ran from a scratch folder on 2026-12-23 between 16:33 and 17:07 UTC and is not
+kept in the tree.
+
+.. list-table:: Release sweep at slow_cold, 6.2215 GHz, N = 9 (2026-12-23, scratch runs of about 16 s each)
+   :header-rows: 1
+
+   * - Counters
+     - Release times
+     - First period (input periods)
+     - First divided rise after release (input periods)
+   * - reset straight from ``rst_n``
+     - 19, 3 ps apart, ``rst_n`` crossing mid-supply from 18 ps before to
+       36 ps after a pout rise
+     - 8.61 and 11.16 with ``rst_n`` 3 and 6 ps after the pout rise, 8.80 to
+       9.07 from 9 ps before to 15 ps after it, 8.98 to 9.00 elsewhere
+     - 0.72 to 3.54
+   * - with the synchroniser
+     - 51, 10 ps apart, over ±250 ps (one prescaler cycle is 482 ps)
+     - 9.00 at every release
+     - 2.42 to 5.42
+
+The synchroniser's own hazard is a release that meets the master as it
+closes, with ``rst_n`` crossing mid-supply about 0.24 input periods after pout
+falls. Near that point the master resolves with a time constant of about
+30 ps. Releases 0.1 ps and then 0.01 ps apart across it moved the fall of
+``rst`` from 117 ps before the next pout rise to as little as 7 ps before it,
+or past that edge into the following cycle, and every first period stayed at
+9.00 (within 0.01). The simulator's step control limits how finely such a
+sweep resolves, so a window far narrower than 0.01 ps, in which the master
+could still carry the fall of ``rst`` onto a rising ``ck``, cannot be ruled
+out. The old circuit failed over a few picoseconds of the same cycle. No
+hold-in-reset fault (``dout`` or ``mc`` above 0.2 vdd before the release)
+appeared in any run.
+
 Where a block misses
 --------------------
-
-**Divider at slow_cold, N = 9 at 6.22 GHz.** ``ends_ok`` reads 45, so the
-project's own row divide_ends would fail at this crossing. Every ratio divides
-correctly in steady state. The miss is the very first divided period after
-reset release, which lasts 11.16 input periods where 9 are due. The bench
-judges N = 9 from that period because N = 9 comes first in its schedule. At
-this crossing a pout edge falls 0.03 input periods (5 ps) after rst_n starts to
-rise, inside the counters' reset removal. At fast_hot the nearest pout edge is
-0.2 periods before the release, and the first period is exactly 9. The
-following periods at slow_cold are 10, 11, 12 and so on, as scheduled.
-
-In the product div_rst_n is released by the controller on the reference clock,
-with no timing to pout, so the first divided period after a release can be
-wrong at any corner. Nothing counts that period: the band search settles for 8
-cycles before it counts and pfd_en rises only after calibration. Two mends are
-open, and neither is made here:
-
-* the divider bench judges a ratio only from a period that starts after a
-  whole settled period (for example a spare period of the first ratio ahead of
-  the judged one), which makes the row measure division alone;
-* if the first period must be right, the counters take rst_n through a flop on
-  pout's falling edge, so the release can never meet a rising pout edge.
 
 **Ring at slow_passives_low, band 15 tunes 11.62 %.** The plan asks for at
 least 12 % of tuning in every band at every corner and crossing. Band 15 runs
@@ -322,4 +426,5 @@ voltage, or cap the trim where the unit current is high. Neither is tried
 here.
 
 The PFD bench, the output buffer, the whole loop and the mismatch runs were
-not run at the crossings. Nothing was changed in ``spice/`` for these runs.
+not run at the crossings. The divider runs include the counters' reset
+synchroniser, and nothing else in ``spice/`` changed for these runs.

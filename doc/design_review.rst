@@ -329,24 +329,93 @@ the plan.
        71 and 83 ps at ss, tt and ff (worst of ten seeds), against the 10 ps
        stretch figure. The pump's mirrors set it.
      - Stretch
-     - None yet. Longer mirror devices at a lower gm/ID, or a shorter reset
-       pulse.
+     - Mended by the main-branch balance (P1 below).
      - ``model.static_phase_ps`` at every corner (``doc/mismatch.rst``).
    * - M2
      - At ss transistors, -40 °C and 0.665 V, the first divided period after
        reset release at N = 9 and 6.22 GHz is 11.16 input periods, so
        ``divider_ends`` reads 45 of 46 there.
      - Minor
-     - None yet. Release ``rst_n`` through a flop on pout's falling edge.
-     - ``python3 -m mbatspc.crossings`` (``doc/crossings.rst``), listed in
-       ``signoff/pending``.
+     - Mended by a reset synchroniser on pout's falling edge (P14 below).
+     - ``python3 -m mbatspc.crossings`` (``doc/crossings.rst``).
    * - M3
      - At ss transistors with passives 20 % low, band 15 tunes 11.6 % (plan
        12 %) and the pump's up and down differ by 6.2 % at code 15 and 0.50 V.
        The band overlap stays 42.8 % and no ratio is lost.
      - Minor
-     - None yet. More pump source fins, and a larger vctrl share in the ring.
-     - ``python3 -m mbatspc.crossings``, listed in ``signoff/pending``.
+     - The pump's part is mended by the main-branch balance (P2 below). The
+       ring's band 15 is not changed, because no ratio is lost.
+     - ``python3 -m mbatspc.crossings``, the band listed in
+       ``signoff/pending``.
+
+Review of the signed-off loop
+-----------------------------
+
+A review of the signed-off loop read the landed netlists and ran the project's
+own benches with the mismatch draws kept on one group of devices at a time.
+The rows below are the ones that the pump and divider work answers. The
+other findings of that review (mode changes, the model, the main job) are not
+mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - tt, N = 18, seed 13 gave 71.2 ps of untrimmed static phase, 57.0 ps
+       with the pump's draws alone. The balance was set on a replica that the
+       main mirrors did not follow (about 1.6 ps per mV between a main mirror
+       and its replica), and the dump node sat at 0.098 V with vctrl at
+       0.375 V, so the switch nodes shared charge at every pulse.
+     - Serious
+     - The balance is set on the main branch (``spice/cp.sp``): dump is
+       sampled only while both switch pairs are off, Rhold turns the source
+       and sink difference into dump's offset, an amplifier of four-instance
+       devices moves the source's gate until dump sits at vctrl, and a
+       buffer that carries 32 µA either way holds dump through every pulse.
+       A draw on the main sink now moves the static phase by 0.3 ps per
+       10 mV (``doc/mismatch.rst``).
+     - ``model.static_phase_ps`` at every corner, held by the own row
+       static_phase_bound (10 ps), and ``model.spur_dbc`` at ss.
+   * - P2
+     - ss transistors, 0.665 V, 125 °C, passives 20 % low, code 15, vctrl
+       0.50 V: up 29.7 µA against down 31.6 µA (6.2 %), the source in triode.
+     - Minor
+     - The balance sets the source's gate at the operating point, so the
+       source matches the sink even where it nears triode, and the source
+       runs at a quarter of its old current density. With the unit current
+       1.54 times higher (47 µA at code 15 there) up and down stay 2.7 %
+       apart (``benches/pump.py --corner ss --unit-scale 1.54``, 2026-12-23).
+     - The own row pump_match_crossing (``pump.crossing_mismatch_pct`` at
+       ss), and pump_match at every corner.
+   * - P14
+     - ss transistors, -40 °C, 0.665 V, N = 9 at 6.22 GHz: the first divided
+       period after reset release lasted 11.16 input periods, because a pout
+       edge fell 5 ps into the counters' reset removal.
+     - Minor
+     - ``rst_n`` reaches the counters through a static synchroniser on
+       pout's falling edge (``spice/counter.sp``), so the reset is always
+       removed while pout is low.
+     - ``divider_ends.ends_ok`` at every corner, and the divider ends at the
+       crossings (``doc/crossings.rst``).
+   * - Q1
+     - A balance that always senses the main branch settles with up minus
+       down equal to the net current into the filter, so an offset of
+       0.2 Icp would make up 1.2 times down, and pull-in pulses 1.6 to 2.5
+       times.
+     - Serious
+     - The balance reads dump only while both pairs are off, and the pass
+       gates tie dump to the buffer through every pulse. Up pulses 800 ps
+       longer than the down pulses each cycle move up against down by 0.09,
+       0.19 and 0.00 % at tt, ss and ff. A fractional offset current is to be
+       a unit tied straight to vctrl, outside the steering pairs and dump.
+     - ``pump.balance_offset_shift_pct`` printed by the pump bench at every
+       corner, with the loop's margin in the own row pump_balance_margin.
 
 Fractional mode
 ---------------

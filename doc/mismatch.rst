@@ -275,28 +275,131 @@ Per seed, static phase in ps (positive when ref advances) and spur in dBc:
      - +14.605
      - -94.47
 
-Why the static phase is large
------------------------------
+How the pump holds its balance
+------------------------------
 
 The static phase is close to the reset width times the up/down current
-mismatch, δ = t_reset (I_dn / I_up - 1). The reset pulse is 80.6, 61.2 and 48.7 ps
-at ss, tt and ff (the fits' detector runs). The charge slope near the zero,
-which is the current of the side that stays on longer, runs from 7.7 to 23.3 µA
-over the seeds and corners, against 12.5 to 19.9 µA without mismatch. A 10 mV sigma on every device, whatever its size,
-puts about 14 mV of sigma between the pump's sink and its replica and again
-between the source and its replica, and at a gm/ID near 20 each of those moves
-the current by about 28 %.
+mismatch, δ = t_reset (I_dn / I_up - 1), with a reset pulse of 80, 61 and
+49 ps at ss, tt and ff. The first pump balanced a replica of its source
+against a replica of its sink, and the main source followed its replica only
+through a mirror. A 10 mV sigma on every device then left about 14 mV of sigma
+between each main mirror and its replica, and at a gm/ID near 20 the worst of
+ten seeds reached 40, 71 and 83 ps at ss, tt and ff (the runs of 2026-12-22
+in ``doc/failures.rst``). A one-seed split of seed 13 at ss gave +32.8 ps
+with the pump's draws alone.
 
-We split the worst seed to see where it comes from. Seed 13 at ss, run again
-with every draw outside one block set to zero (the N = 18 point of the ss fit,
-a one-seed run of ``mismatch.one_seed`` on 2026-12-22), gives +32.8 ps with the
-pump's draws alone and -7.1 ps with the PFD's alone, against +40.0 ps with
-every block drawn. The pump's mirrors therefore set the figure. A lower gm/ID
-in the sink, the source and their replicas, or a shorter reset pulse, would
-shrink it in proportion, but the 10 mV per device of the specification leaves
-little room at 0.665 V: holding the worst of ten seeds under 10 ps needs a sigma
-of about 5 ps, which is about 6 % of current sigma with an 80 ps reset pulse.
-No change was tried, so the row stays unmet, at 40.02, 71.28 and 83.37 ps at
-ss, tt and ff.
+The pump in ``spice/cp.sp`` now sets its balance on the main branch.
 
-Nothing in the pump or the detector was changed for these runs.
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - What it does
+   * - Steering pairs
+     - The source and the sink each flow either into vctrl or into dump.
+       Between pulses (both pairs off) the source flows into dump and the
+       sink out of it.
+   * - Rhold, 200 kOhm
+     - Holds dump at vbuf between pulses, so dump sits Rhold times the
+       source-sink difference away from it (5 mV for 25 nA).
+   * - Sample switches, Csh
+     - Pass dump to the balance amplifier only while both pairs are off.
+       A pulse, a pull-in pulse or an offset current never reaches it.
+   * - Balance amplifier
+     - Compares the sampled dump with vctrl and drives the gate of every
+       source unit (vbp, 8 pF). Its load diode is a source unit, so zero
+       input gives the nominal current. Each of its four devices is four
+       instances, so their draws average.
+   * - Dump buffer, pass gates
+     - While either pair steers to vctrl the pass gates tie dump to vbuf, a
+       follower of vctrl that carries up to 32 µA either way, so the other
+       branch's current comes from the buffer and dump stays put.
+   * - Switch drivers
+     - One 4-fin inverter a switch gate, fed from the opposite detector
+       output, so both steering crossings pair an NMOS-driven fall with a
+       PMOS-driven rise and the detector drives 8 fins a pin.
+
+Mismatch between the source and the sink is thus nulled at the operating
+point, whatever the mirrors draw, and what is left comes from the balance
+amplifier's offset. That offset moves dump away from vctrl, and the switch
+nodes (about 3.7 fF together) then swing by it at every pulse. We found this
+with one-seed runs of ``mismatch.one_seed`` at tt, N = 18, code 3 and
+0.375 V, with the draw of a single pump device set by hand and every other
+draw at zero (a script outside the project, not committed, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump variant
+     - No draw (ps)
+     - +10 mV on the amplifier's dump input (ps)
+     - +10 mV on the buffer's input (ps)
+     - +10 mV on the main sink (ps)
+   * - Amplifier against vbuf, Rhold 50 kOhm, 12-fin up switches
+     - -7.42
+     - -3.14
+     - -9.67
+     - -7.11
+   * - Amplifier against vctrl, Rhold 200 kOhm
+     - -6.64
+     - -3.20
+     - -6.30
+     -
+   * - and 8-fin up switches
+     - -4.80
+     - -2.06
+     -
+     -
+
+The main sink's draw now moves the static phase by 0.3 ps where it moved it
+by 12.7 ps in the replica pump, and the buffer's by 0.3 ps once the amplifier
+compares with vctrl. The offset left with no draw came from the detector's
+output stage, whose 2-fin inverters drove the wider switch gates with slow
+edges. With ideal equal drivers on the four inputs the pump alone was within
+0.5 ps. The switch drivers, then four instances of each amplifier device,
+brought the worst of ten seeds at tt from 15.1 ps to 4.3 ps.
+
+The balance is a loop of its own, and ``benches/pump.py`` prints its gain,
+unity-gain frequency and phase margin from dump's impedance with the loop
+closed and with it opened for AC at vbp (a large inductor from the
+amplifier's output). It also shows the balance ignoring net current: a run of
+lock pulses, then of up pulses 800 ps longer than the down pulses each
+cycle (as a fractional offset current would make), each followed by a 2 ns up
+and a 2 ns down probe.
+
+.. list-table:: ``python3 benches/pump.py --corner C``, 2026-12-23, wire = 2
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - mismatch_max_pct (codes 0, 5, 15, 0.20 to 0.50 V, in pulses)
+     - 0.51
+     - 0.76
+     - 0.48
+   * - balance_gain_db, balance_ugf_mhz, balance_pm_deg
+     - 63.7, 22.5, 71.1
+     - 51.6, 8.8, 80.1
+     - 69.4, 53.1, 61.5
+   * - balance_lock_pct, balance_offset_pct (up against down)
+     - -0.13, -0.04
+     - -0.19, -0.00
+     - -0.11, -0.11
+   * - crossing_mismatch_pct (code 15, passives 20 % low)
+     -
+     - 0.34
+     -
+
+The 800 ps offset moves the balance by under 0.2 % of the current, where a
+balance that always sensed the main branch would copy the whole net current
+into up and down (20 % for an offset of 0.2 Icp). A fractional offset current
+is therefore best built as a sink (or source) unit tied straight to vctrl
+behind its own switch, outside the steering pairs and dump, so the balance
+neither sees nor cancels it.
+
+The static DC sweep of the model fit holds one pair on for good, with the
+sample open. There the source runs at the amplifier's zero-input preset,
+which reads 5 to 15 % above the sink over the window at tt. The fit scales
+both sides to the charge per phase error of the detector run, in which the
+balance acts, so the model's currents at vmid are the balanced ones.

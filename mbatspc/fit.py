@@ -143,10 +143,11 @@ def pump_static(header, netlist, folder, vdd):
         lines = [_pump_circuit(header, netlist, "Vvc vctrl 0 0.35", code),
                  "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
                  "Vprelo pre_lo 0 0", "Vpremid pre_mid 0 0", "Vprehi pre_hi 0 0", ".control"]
+        # Downward: the first point at vctrl = 0 stalled at ff, with the pump's amplifiers off.
         for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
             lines += [f"alter vup dc = {up * vdd}", f"alter vupb dc = {(1 - up) * vdd}",
                       f"alter vdn dc = {dn * vdd}", f"alter vdnb dc = {(1 - dn) * vdd}",
-                      f"dc vvc 0 {sweep[-1]} 0.025", f"wrdata fit_dc_{code}_{state}.txt i(vvc)"]
+                      f"dc vvc {sweep[-1]} 0 -0.025", f"wrdata fit_dc_{code}_{state}.txt i(vvc)"]
         if code == NOMINAL_CODE:
             lines += ["alter vup dc = 0", f"alter vupb dc = {vdd}", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
                       "op", "print v(vlo) v(vmid) v(vhi)"]
@@ -157,7 +158,7 @@ def pump_static(header, netlist, folder, vdd):
         if code == NOMINAL_CODE:
             taps = sim.printed(log, ["v(vlo)", "v(vmid)", "v(vhi)"], FitError)
         for state in ("up", "dn"):
-            data = np.loadtxt(folder / f"fit_dc_{code}_{state}.txt", ndmin=2)
+            data = np.loadtxt(folder / f"fit_dc_{code}_{state}.txt", ndmin=2)[::-1]
             if data.shape[0] != sweep.size or not np.allclose(data[:, 0], sweep, atol=1e-6):
                 raise FitError(f"pump sweep at code {code} ({state}) has points {data[:, 0]}")
             # i(vvc) is the current the pump pushes into vctrl

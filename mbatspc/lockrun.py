@@ -26,6 +26,9 @@ SETTLE_CYCLES = 120
 OFFSET = 20e-12           # lockc's reference offset, each way
 LOCK_CYCLES = 10
 PHASE_STEP = 20e-12
+# The agreement's model runs step at 5 ps, not the model's usual 50 ps. Their figures are not
+# converged in step, and at 2 and 3 ps single divided edges land 2 to 6 ps off (doc/agreement.rst).
+AGREE_STEP = 5e-12
 STEP_EDGE = 2             # reference edges in lock before the step
 # divided edges kept from the step on: the residual is e(40), and the far-side peak lay at
 # k = 34 to 41 on both sides at every corner in the CI run of 56d90d3, which ran 61
@@ -260,7 +263,8 @@ def model_step_error(fit, band, code, vctrl):
     runs = {}
     for label, steps in (("plain", ()), ("step", [(start + (STEP_EDGE - 0.25) * PERIOD, PHASE_STEP)])):
         reference = model.Reference(start=start, phase_steps=steps)
-        runs[label] = model.run(fit, mode, tstop, reference=reference, vctrl0=vctrl, name=f"agree_{label}")
+        runs[label] = model.run(fit, mode, tstop, reference=reference, vctrl0=vctrl, name=f"agree_{label}",
+                                max_step=AGREE_STEP)
     plain, step = runs["plain"], runs["step"]
     return paired.step_error(plain.ref, plain.div, step.ref, step.div), plain.ref
 

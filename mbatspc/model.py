@@ -411,7 +411,7 @@ def _steps(value, default):
 
 
 def run(fit, mode, tstop, *, reference=None, rst_release=20e-9, writes=(), offset=0.0,
-        pump_open=(), vctrl0=None, c1_0=None, phase0=0.0, sample=1e-9, saves=("vctrl",),
+        pump_open=(), vctrl0=None, c1_0=None, phase0=0.0, sample=1e-9, saves=("vctrl",), max_step=50e-12,
         name="model", folder=None):
     """Run the behavioural loop once and return its edges, analog samples and digital events.
 
@@ -427,6 +427,7 @@ def run(fit, mode, tstop, *, reference=None, rst_release=20e-9, writes=(), offse
     vctrl0, c1_0: initial vctrl and C1 (default: vmid of the fit).
     phase0: initial ring phase in cycles (its rising crossings sit at whole cycles).
     sample: interval at which analog saves are kept. saves: node names (vctrl, xlpf.nc1, ...).
+    max_step: the transient's largest step.
     The run folder is one of its own, so runs can go side by side on separate threads.
     Raises ModelError or sim.SimulationError when the run fails or reads back garbled."""
     if mode != "rtl" and not isinstance(mode, Fixed):
@@ -454,7 +455,7 @@ def run(fit, mode, tstop, *, reference=None, rst_release=20e-9, writes=(), offse
         f".include {header}",
         f".include {netlist}",
         f".include {MODEL / 'loop.sp'}",
-        f".tran {sample:.4e} {tstop:.6e} 0 50p",
+        f".tran {sample:.4e} {tstop:.6e} 0 {max_step:.3e}",
         ".control",
         f"save {' '.join(vectors)}",
         "run",

@@ -18,6 +18,8 @@ from .waves import WaveError, read_waves
 RATIO = 18
 LOW, HIGH = 1e4, 1e8
 NOISE_SWEEP = "dec 10 1e3 1e9"
+# the pump source gate, which its balance sets between pulses
+HOLD_NODE = "xcp.vbp"
 
 # kicks: p1, then a rail, in turn
 KICKS = 48
@@ -289,15 +291,21 @@ def unit_deck(header, vdd):
     return "\n".join(lines) + "\n"
 
 
-def pump_deck(header, netlist, vdd, vctrl, code, on):
+def pump_deck(header, netlist, vdd, vctrl, code, on, balance=None):
     """Pump, bias and filter at the lock point.
 
-    on: up and dn both on, vctrl held, fout is the current into vctrl. Otherwise
-    the pump idles and vctrl is fed by a 1 GH choke, so fout is the open-circuit noise voltage there."""
+    on: up and dn both on, vctrl held, fout is the current into vctrl. The balance samples the
+    pump only between pulses and holds vbp through them, so vbp is held for AC here (1 F), and
+    its own noise comes from the balance decks. Otherwise the pump idles and vctrl is fed by a
+    1 GH choke, so fout is the open-circuit noise voltage there. balance "noise" idles the pump
+    with vctrl held and fout = v(vbp), the balance loop closed; a float drives vbp at that
+    on-state operating point and reads the pump's current against it."""
+    if balance is not None:
+        return balance_deck(header, netlist, vdd, vctrl, code, balance)
     if on:
         line = f"Vvc vctrl 0 dc {vctrl:.6f} ac 1"
         switches = [f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0",
-                    "bfout fout 0 v = i(vvc)"]
+                    "bfout fout 0 v = i(vvc)", f"Chold {HOLD_NODE} vddp 1"]
         raw = "pump_on.raw"
     else:
         line = f"Vvc vfeed 0 dc {vctrl:.6f} ac 1\nLfeed vfeed vctrl 1e9"
@@ -309,13 +317,29 @@ def pump_deck(header, netlist, vdd, vctrl, code, on):
     return body + f""".control
 set filetype=ascii
 op
-print v(vctrl) i(vvc)
+print v(vctrl) i(vvc) v({HOLD_NODE})
 noise v(fout) vvc {NOISE_SWEEP} 1
 setplot noise1
 write {raw}
 .endc
 .end
 """
+
+
+def balance_deck(header, netlist, vdd, vctrl, code, balance):
+    if balance == "noise":
+        switches = ["Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
+                    f"bfout fout 0 v = v({HOLD_NODE})"]
+        analysis = f"noise v(fout) vvc {NOISE_SWEEP} 1\nsetplot noise1\nwrite balance_noise.raw"
+    else:
+        switches = [f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0",
+                    f"Vhold {HOLD_NODE} 0 dc {balance:.6f} ac 1"]
+        analysis = f"ac {NOISE_SWEEP}\nlet gain = abs(i(vvc))\nwrdata balance_gain.txt gain"
+    # the noise run names vvc as its input, which needs an AC value; the gain run drives vbp alone
+    stimulus = " ac 1" if balance == "noise" else ""
+    body = fitting._pump_circuit(header, netlist, f"Vvc vctrl 0 dc {vctrl:.6f}{stimulus}", code, "\n".join(
+        switches + ["Vprelo pre_lo 0 0", "Vpremid pre_mid 0 0", "Vprehi pre_hi 0 0"]))
+    return body + f".control\nset filetype=ascii\nop\n{analysis}\n.endc\n.end\n"
 
 
 def fresh(*paths):
@@ -465,11 +489,22 @@ def budget(fit, entry, jobs=2, log=print, table=None):
         fresh(folder / f"{name}.raw", folder / "unit_noise.raw")
         logs[name] = sim.ngspice(folder / f"{name}.sp", folder)
     unit_log = logs["unit"]
+    # the balance's noise on vbp between pulses, and vbp's gain to the pump current
+    held = sim.printed(logs["pump_on"], [f"v({HOLD_NODE})"], NoiseError)[f"v({HOLD_NODE})"]
+    for name, kind in (("balance_noise", "noise"), ("balance_gain", held)):
+        (folder / f"{name}.sp").write_text(pump_deck(header, netlist, vdd, vctrl, code, True, balance=kind))
+        fresh(folder / f"{name}.raw", folder / f"{name}.txt")
+        sim.ngspice(folder / f"{name}.sp", folder)
+    balance_v = read_spectra(folder / "balance_noise.raw")
+    try:
+        balance_gain = np.loadtxt(folder / "balance_gain.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"balance gain: {error}") from None
     pump = read_spectra(folder / "pump_on.raw")
     frequencies = pump["frequency"]
     filt = read_spectra(folder / "filter.raw")
     units_raw = read_spectra(folder / "unit_noise.raw")
-    for spectra in (filt, units_raw):
+    for spectra in (filt, units_raw, balance_v):
         if spectra["frequency"].shape != frequencies.shape or not np.allclose(spectra["frequency"], frequencies):
             raise NoiseError("noise runs on different grids")
 
@@ -534,6 +569,11 @@ def budget(fit, entry, jobs=2, log=print, table=None):
     if not pump_parts:
         raise NoiseError("no pump or bias device in the pump's noise listing")
     pump_current = sum(switched(w, fl, duty) for w, fl in pump_parts.values())
+    # vbp moves only between pulses, far slower than a cycle, so it weighs as slow noise
+    if balance_gain.shape[0] != frequencies.size or not np.allclose(balance_gain[:, 0], frequencies, rtol=1e-6):
+        raise NoiseError("the balance gain run is on another grid")
+    balance_current = balance_gain[:, 1] ** 2 * balance_v["onoise_spectrum"] ** 2
+    pump_current = pump_current + switched(np.zeros_like(balance_current), balance_current, duty)
     closed, point = loop_transfer(fit, band, RATIO, code, frequencies)
     gain = point["icp"] / (2 * np.pi)
 

@@ -45,6 +45,17 @@ Cw_ma ma vss {0.15f*wire}
 Cw_md md vss {0.15f*wire}
 .ends
 
+* clocked inverter, y = not(a) while en is high and enb low
+* 1 fin: drives one storage node and the 1-fin gates on it
+.subckt counter_cinv a en enb y vdd vss
+Npa u a vdd vdd pmos_rvt l=20n nfin=1
+Npe y enb u vdd pmos_rvt l=20n nfin=1
+Nne y en m vss nmos_rvt l=20n nfin=1
+Nna m a vss vss nmos_rvt l=20n nfin=1
+Cw_u u vss {0.15f*wire}
+Cw_m m vss {0.15f*wire}
+.ends
+
 * TSPC first stages, n1 = not(g) while ck is low
 .subckt counter_sample d ck n1 vdd vss
 Npd u d vdd vdd pmos_rvt l=20n nfin=1
@@ -100,6 +111,34 @@ Cw_m2 m2 vss {0.15f*wire}
 Cw_m3 m3 vss {0.15f*wire}
 .ends
 
+* Reset synchroniser, a static flip-flop on the falling clock edge. rst_n low
+* clears both latches at once through their NAND gates, and released rises
+* only after a falling edge, while pout stays low for two input periods. Reset
+* can last any time, with pout stopped, so every node is driven in both clock
+* phases.
+.subckt counter_reset_sync rst_n ck released vdd vss
+* 1 fin throughout: each node drives two to four 1-fin gates, and released has
+* two input periods to settle
+Xsb ck sb vdd vss counter_inv
+Xs sb s vdd vss counter_inv
+
+* master, transparent while s is high, y high in reset
+Npx x sb vdd vdd pmos_rvt l=20n nfin=1
+Xmy x rst_n y vdd vss counter_nand2
+Xmf y sb s x vdd vss counter_cinv
+
+* slave, transparent while s is low, released = not(y)
+Xsi y sb s released vdd vss counter_cinv
+Xsq released rst_n q vdd vss counter_nand2
+Xsf q s sb released vdd vss counter_cinv
+
+Cw_sb sb vss {0.15f*wire}
+Cw_s s vss {0.15f*wire}
+Cw_x x vss {0.15f*wire}
+Cw_y y vss {0.15f*wire}
+Cw_q q vss {0.15f*wire}
+.ends
+
 .subckt counter pout p0 p1 p2 p3 s0 s1 rst_n mc dout vdd vss
 * The program counter c counts down from P to 1 and loads P and S on the edge
 * after c = 1. The swallow counter is a two-stage shift register loaded with
@@ -107,14 +146,19 @@ Cw_m3 m3 vss {0.15f*wire}
 * output cycle divide by 4. dout is high for the prescaler cycle after each load.
 * Reset holds every flip-flop output high, which is c = 1, mc = 0 and dout = 0,
 * so the first clock after release loads P and S.
+* rst_n reaches the flip-flops through a synchroniser on pout's falling edge,
+* so rst falls while pout is low. A fall of rst as ck rises leaves the second
+* stages half precharged, and the flip-flops that load a 0 then stall mid-rail
+* for a whole prescaler cycle.
 
 * clock and reset buffers
 Xckb pout ckb vdd vss counter_inv
 * 3 fins: 7 flip-flops, 5 fins of clock gate each
 Npck ck ckb vdd vdd pmos_rvt l=20n nfin=3
 Nnck ck ckb vss vss nmos_rvt l=20n nfin=3
+Xsync rst_n ck released vdd vss counter_reset_sync
 * 2 fins: 14 fins of reset gate
-Xrst rst_n rst vdd vss counter_inv2
+Xrst released rst vdd vss counter_inv2
 
 * terminal count at c = 1
 Xna c0 c1b na vdd vss counter_nand2
@@ -163,6 +207,7 @@ Xo1 doutb dout vdd vss counter_inv2
 * wire loads
 Cw_ckb ckb vss {0.15f*wire}
 Cw_ck ck vss {0.15f*wire}
+Cw_released released vss {0.15f*wire}
 Cw_rst rst vss {0.15f*wire}
 Cw_na na vss {0.15f*wire}
 Cw_nb nb vss {0.15f*wire}
