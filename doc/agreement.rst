@@ -179,40 +179,46 @@ cause.
 
 With the main-branch balanced pump the ff run missed both rows (peak and
 residual 20.50 and 20.22 %, ``python3 benches/agree.py --corner ff``,
-2026-12-23). Its model side was then run again on the same fit and the same
-transistor e(k) at other maximum steps (a script outside the project, not
-committed, calling ``lockrun.model_step_error``), and the model's tail moved
-with its step:
+2026-12-23, with the model at its usual 50 ps step). The model side of that
+run and of the tt and ss runs of the same day was then run again on the same
+fits and against the same transistor e(k) at other maximum steps (a script
+outside the project, not committed, calling ``lockrun.model_step_error``):
 
-.. list-table:: Model side of the ff run against the same transistor e(k) (peak 1.975 ps, e(40) 1.873 ps)
+.. list-table:: peak_error_pct, residual_error_pct against the model's maximum step (2026-12-23)
    :header-rows: 1
 
-   * - Model's maximum step
-     - Peak (ps)
-     - e(40) (ps)
-     - peak_error_pct, residual_error_pct
-   * - 50 ps
-     - 1.571
-     - 1.494
+   * - Corner (transistor peak, e(40))
+     - 50 ps
+     - 10 ps
+     - 5 ps
+     - 3 ps
+   * - tt (1.574, 1.574 ps)
+     - 12.78, 11.81
+     - 5.42, 12.71
+     - 8.80, 4.56
+     - 21.09, 19.99
+   * - ss (2.525, 2.525 ps)
+     - 0.97, 3.94
+     - 1.55, 12.48
+     - 4.18, 1.33
+     - 6.59, 0.78
+   * - ff (1.975, 1.873 ps)
      - 20.50, 20.22
-   * - 5 ps
-     - 1.692
-     - 1.684
+     - 21.01, 23.23
      - 14.37, 10.07
-   * - 3 ps
-     - 1.961
-     - 1.898
      - 0.73, 1.32
 
-The model's divided edges come through its detector and divider from a
-smooth oscillator, and a coarse step both moves those edges and lets the
-detector's pulses land late, so the tail that the transistors hold 0.4 to
-0.5 ps higher is mostly the model's own step error. The agreement's model
-runs now step at 3 ps (``lockrun.AGREE_STEP``). The step is not shown
-converged: a trial at 2 ps with the pump's gains taken from offsets within
-40 ps gave a tail within 0.07 ps of the 5 ps trial for k = 30 to 46 but an
-early part 0.25 ps apart, and one edge (k = 28) 2 ps off its neighbours. The
-model's other runs keep 50 ps.
+The model's figures are not converged in its step. Between 50 and 3 ps its
+tail at ff rose by 0.4 ps, about the gap that the transistors held above the
+model in the runs above, while at tt it rose past the transistors. At 2, 3
+and 5 ps single divided edges of the model land 2 to 6 ps off their
+neighbours (tt at 2 ps, k = 27, and at 3 ps, k = 35; ss at 3 ps, k = 42, and
+at 5 ps, k = 6; ff at 3 ps, k = 38), the same kind of event as the time
+reversals that d_cosim reports. The agreement's model runs now step at 5 ps
+(``lockrun.AGREE_STEP``), where no such edge fell on the peak or on e(40) in
+these runs, and every other model run keeps 50 ps. This is a setting chosen
+from the table, not a converged result, so the step error and the stray edges
+stay listed in ``signoff/pending`` (agree-model-step).
 
 Results
 -------

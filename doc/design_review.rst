@@ -379,7 +379,8 @@ mended yet.
        devices moves the source's gate until dump sits at vctrl, and a
        buffer that carries 32 µA either way holds dump through every pulse.
        A draw on the main sink now moves the static phase by 0.3 ps per
-       10 mV (``doc/mismatch.rst``).
+       10 mV, and the worst of ten seeds is 4.5, 5.0 and 5.1 ps at tt, ss
+       and ff in the CI run of 75fba57 (``doc/mismatch.rst``).
      - ``model.static_phase_ps`` at every corner, held by the own row
        static_phase_bound (10 ps), and ``model.spur_dbc`` at ss.
    * - P2

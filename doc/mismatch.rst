@@ -36,7 +36,7 @@ start at the lock point by ``.ic``, and the deck runs its own operating point.
 
 Every device of the bias block, the PFD, the pump and the filter draws its own
 ``delvtrand`` from a normal distribution of 10 mV sigma. Each instance of a
-subcircuit gets a copy of its own, so the 232 devices draw 232 values, in
+subcircuit gets a copy of its own, so the 252 devices draw 252 values, in
 netlist order, from numpy's generator seeded with the seed. The seeds are 11 to
 20 (``mismatch.SEEDS``), and each seed writes its draws to ``draws.txt`` in its
 run folder. The ring's input stage and the bench's drivers carry no draw.
@@ -135,13 +135,11 @@ transients took 154 s with two processes.
 Results
 -------
 
-Each corner was run once with ``python3 -m mbatspc.mismatch --corner CORNER``,
-which first makes the corner's model fit (16 ring bands, pump, PFD) and then the
-twenty transients. The figures are schematic with doubled wire loads. The ss
-run used two ngspice processes. The tt and ff runs used one, because the
-crossing runs (``doc/crossings.rst``) shared the machine, so their mismatch part
-took twice as long. ``mismatch.run(fit, entry, jobs, log)`` takes a fit that
-is already made, so the model bench can print both figures from its own fit.
+The figures below are from the model bench of the whole CI run of commit
+75fba57 (``.ci/run`` on a clean clone, 2026-12-23), which makes the corner's
+fit (16 ring bands, pump, PFD) and then runs the twenty transients with
+three processes beside the model runs. They are schematic with doubled wire
+loads, on the main-branch balanced pump.
 
 .. list-table::
    :header-rows: 1
@@ -150,10 +148,6 @@ is already made, so the model bench can print both figures from its own fit.
      - ss
      - tt
      - ff
-   * - Run (2026-12-22)
-     - ``--jobs 2``, 13:44 UTC
-     - ``--jobs 1``, 14:07 UTC
-     - ``--jobs 1``, 14:38 UTC
    * - N, band, trim code
      - 18, 14, 7
      - 18, 11, 3
@@ -171,26 +165,32 @@ is already made, so the model bench can print both figures from its own fit.
      - 276.4
      - 345.2
    * - spur_dbc (worst seed)
-     - -90.62 (15)
-     - -84.58 (15)
-     - -83.09 (15)
+     - -106.9 (19)
+     - -101.3 (11)
+     - -96.2 (11)
    * - static_phase_ps (worst seed)
-     - 40.02 (13)
-     - 71.28 (13)
-     - 83.37 (13)
+     - 5.003 (16)
+     - 4.453 (11)
+     - 5.085 (11)
+   * - static_phase_nominal_ps (fitted, no draw)
+     - 3.83
+     - 1.248
+     - 0.03022
    * - Largest ripple (µV)
-     - 5.15
-     - 8.24
-     - 8.64
+     - 0.7887
+     - 1.204
+     - 1.909
    * - Mismatch part of the run (s)
-     - 676
-     - 1346
-     - 1348
+     - 914
+     - 831.5
+     - 1026
 
-The reference spur meets the specification's -35 dBc at ss by 55 dB, and
-stays at or below -83 dBc at every corner. The untrimmed static phase error
-misses the specification's 10 ps stretch row at every corner: the worst seed
-gives 40 ps at ss, 71 ps at tt and 83 ps at ff.
+The reference spur meets the specification's -35 dBc at ss by 72 dB, and the
+untrimmed static phase error meets the specification's 10 ps at every corner
+for the worst of the ten seeds: 5.0, 4.5 and 5.1 ps at ss, tt and ff, against
+40, 71 and 83 ps with the replica-balanced pump (2026-12-22). The own row
+static_phase_bound now holds the same figure as a binding row. The device
+count is 252 a seed, twenty more than the replica pump's.
 
 Per seed, static phase in ps (positive when ref advances) and spur in dBc:
 
@@ -205,75 +205,76 @@ Per seed, static phase in ps (positive when ref advances) and spur in dBc:
      - ff phase
      - ff spur
    * - 11
-     - -9.156
-     - -107.57
-     - -4.395
-     - -110.50
-     - -6.973
-     - -107.18
+     - +3.413
+     - -109.87
+     - +4.453
+     - -101.28
+     - +5.085
+     - -96.20
    * - 12
-     - +5.067
-     - -116.61
-     - +22.998
-     - -100.86
-     - +47.107
-     - -87.90
+     - +2.476
+     - -120.51
+     - +2.590
+     - -107.30
+     - +3.505
+     - -102.41
    * - 13
-     - +40.022
-     - -96.78
-     - +71.276
-     - -90.82
-     - +83.374
-     - -85.95
+     - +0.264
+     - -116.88
+     - +1.373
+     - -112.63
+     - +2.316
+     - -109.61
    * - 14
-     - -2.271
-     - -128.00
-     - -23.830
-     - -96.71
-     - -36.513
-     - -92.59
+     - -2.127
+     - -115.72
+     - -0.399
+     - -122.63
+     - +1.119
+     - -117.61
    * - 15
-     - -28.970
-     - -90.62
-     - -42.533
-     - -84.58
-     - -38.624
-     - -83.09
+     - -1.085
+     - -116.88
+     - +0.121
+     - -112.47
+     - +1.635
+     - -118.32
    * - 16
-     - +16.401
-     - -98.40
-     - +22.984
-     - -95.09
-     - +26.325
-     - -90.28
+     - -5.003
+     - -108.26
+     - -2.689
+     - -108.04
+     - -0.176
+     - -116.97
    * - 17
-     - -0.107
-     - -117.19
-     - -2.265
-     - -113.89
-     - -5.110
-     - -111.35
+     - -1.445
+     - -126.33
+     - +0.492
+     - -110.09
+     - +2.427
+     - -104.52
    * - 18
-     - -25.749
-     - -94.41
-     - -30.632
-     - -92.14
-     - -42.066
-     - -85.77
+     - +0.382
+     - -113.14
+     - +1.964
+     - -107.74
+     - +3.530
+     - -102.14
    * - 19
-     - -12.925
-     - -102.99
-     - -7.902
-     - -106.39
-     - -16.670
-     - -102.54
+     - -0.260
+     - -106.92
+     - +1.174
+     - -123.38
+     - +2.329
+     - -115.64
    * - 20
-     - -19.993
-     - -94.73
-     - -2.794
-     - -108.13
-     - +14.605
-     - -94.47
+     - -4.100
+     - -107.78
+     - -1.403
+     - -103.07
+     - +0.921
+     - -99.06
+
 
 How the pump holds its balance
 ------------------------------

@@ -89,6 +89,16 @@ only for the detector's reset pulse (61 ps of every 4 ns, 1.5 %), so white
 noise keeps that fraction of its power and flicker its square. The mean is
 referred to reference phase by the fitted pump gain Icp / 2π.
 
+The pump's balance samples dump only between pulses and holds the source's
+gate (vbp) through them, so the on-state run holds vbp for AC with 1 F. With
+both pairs on and the sample open, an unheld vbp would read the open balance
+amplifier's gain on the 10 MOhm that keeps its input defined, 66 pA/√Hz at
+1 MHz against 5.4 pA/√Hz for the pump's own devices (tt, a trial on
+2026-12-23). What the closed balance puts on vbp between pulses is a term of
+its own: ``.noise`` of vbp with both pairs off, times vbp's gain to the pump
+current (0.33 mS at tt), weighted as slow noise because vbp moves far slower
+than a cycle.
+
 Divider, detector and buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -109,10 +119,11 @@ the prescaler's ``bb``.
 Results
 -------
 
-Run ``python3 -m mbatspc.noise --corner tt`` on 2026-12-22 (wire = 2): band 11,
-trim code 3, vctrl 0.3752 V, ring at 4.5024 GHz in the kick runs, Kvco
-3.58 GHz/V, Icp 13.26 µA, and a closed-loop bandwidth of 5.24 MHz with
-0.58 dB of peaking (s-domain, fitted values). Every figure is an estimate.
+From the model bench at tt in the whole CI run of commit 75fba57
+(2026-12-23, wire = 2), with the main-branch balanced pump: band 11, trim
+code 3, vctrl 0.3752 V, ring at 4.502 GHz in the kick runs, Kvco 3.58 GHz/V.
+Every figure is an estimate. The plot is drawn from that run's table by
+``python3 -m mbatspc.plot_noise CSV doc/plots/phase_noise_tt.png``.
 
 .. list-table::
    :header-rows: 1
@@ -124,19 +135,19 @@ trim code 3, vctrl 0.3752 V, ring at 4.5024 GHz in the kick runs, Kvco
    * - Ring devices, high-passed by the loop
      - 1.3
      - 0.75
-     - -105.3
+     - -105.2
    * - Ring bias path
      - under 0.8
      - 1.38
-     - -99.6
+     - -99.5
    * - Filter (resistor, switches, idle pump)
      - 0.9
      - 0.99
-     - -101.4
-   * - Pump and its bias, in band
+     - -101.3
+   * - Pump and its bias, in band, with its balance
      - 0.8 (with the detector)
-     - 0.29
-     - -112.0
+     - 0.47
+     - -107.5
    * - Divider and detector edges
      - 0.5 (with the buffer)
      - 0.10
@@ -147,10 +158,11 @@ trim code 3, vctrl 0.3752 V, ring at 4.5024 GHz in the kick runs, Kvco
      - -142.0
    * - Total
      - 2.1
-     - 1.88
-     - -96.6
+     - 1.92
+     - -96.3
 
-The total of 1.88 ps is under the specification's 4 ps and under the stretch
+The replica-balanced pump gave 0.29 ps and a total of 1.88 ps in the CI run of
+a57b021. The total of 1.92 ps is under the specification's 4 ps and under the stretch
 target of 3 ps. The bias path is the largest line and stays above the ring's
 own devices, so it still misses its line in the plan. Its parts in the fitted
 loop, from the same bias noise run, are the mirrors 1.06 ps, the fixed branch

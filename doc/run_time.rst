@@ -543,3 +543,66 @@ alone on the machine for its last 12 minutes (signoff starts the project's own
 rows last), and the faults check 635 s, the model bench at tt for the jitter
 fault setting its length. The four faults run after every bench has finished,
 each in its own copy of the project.
+
+The whole CI run of the main-branch balanced pump and the divider's reset
+synchroniser (clean clone of commit 75fba57, 2026-12-23, 8 cores, nothing
+else running) took 5270 s of wall time and ended ``SIGNOFF PASS``: spec
+check 4454 s with 38 of 38 rows met, faults 779 s with 4 of 4 caught. The new
+pump bench runs at every corner, and the benches' CPU times add up to
+33,120 s. Each bench's own wall and CPU time as it printed them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt wall / CPU (s)
+     - ss wall / CPU (s)
+     - ff wall / CPU (s)
+   * - osc
+     - 541 / 533
+     - 642 / 639
+     - 517 / 498
+   * - prescaler
+     - - / 133
+     - - / 111
+     - - / 150
+   * - divider
+     - 1476 / 1189
+     - 1125 / 1028
+     - 1728 / 1439
+   * - divider_ends
+     - 653 / 487
+     - 637 / 489
+     - 1490 / 543
+   * - divider_frac
+     - 1057 / 556
+     - 720 / 523
+     - 785 / 736
+   * - loop
+     - 1762 / 1756
+     - 
+     - 
+   * - power
+     - - / 540
+     - 
+     - 
+   * - model
+     - 1713 / 2279
+     - 1569 / 1600
+     - 2725 / 1537
+   * - lockc
+     - 848 / 1583
+     - 1016 / 1729
+     - 1604 / 1790
+   * - agree
+     - 1865 / 3002
+     - 2472 / 3046
+     - 2504 / 3265
+   * - pump
+     - 793 / 431
+     - 601 / 482
+     - 447 / 439
+   * - logic
+     - 736 / 587
+     - 
+     - 

@@ -21,7 +21,9 @@ mbatspc is a 2.5 to 4.5 GHz integer-N clock generator with a built-in frequency 
  bias: beta multiplier, VDD/R references for pump and ring, preset taps vlo, vmid, vhi
 ```
 
-The divider is what sets the design apart. Its first stage is a 3/4 prescaler of two TSPC flip-flops with the modulus control merged into the flip-flops, and synchronous TSPC swallow and program counters clocked by the prescaler give N = 3P + S.
+The divider is what sets the design apart. Its first stage is a 3/4 prescaler of two TSPC flip-flops with the modulus control merged into the flip-flops, and synchronous TSPC swallow and program counters clocked by the prescaler give N = 3P + S. The counters take their reset through a synchroniser on the prescaler's falling edge, so the first divided period after a release is always whole.
+
+The charge pump holds its balance on its own main branch. Between pulses its source and sink both run through a dump node, which it samples only while both switch pairs are off, and an amplifier of repeated devices sets the source's gate until dump sits at vctrl. A buffer that carries the whole pump current holds dump through every pulse. With 10 mV drawn on every device, ten fixed seeds stay within 10 ps of untrimmed static phase at every corner (`doc/mismatch.rst`).
 
 From reset the controller enables the bias, ring and divider, holds vctrl and C1 at vmid, waits for the bias, finds the band by a 4-step search at vmid, reads the ring's gain from two 512-cycle counts at vlo and vhi, sets the pump trim so that (10 + code) times the count difference sits nearest 1044, and releases the loop from vmid. Lock is declared after five clean 256-cycle windows, about 12 µs from reset. In fractional mode (RATIO bit 7) a third-order MASH 1-1-1 modulator adds -3 to +4 to N in every reference cycle, so the output runs at (N + F / 65536) x 250 MHz with a 16-bit fraction F. RATIO accepts N = 12 to 27 in this mode, and the ring's bands cover 12 to 18 (3.0 to 4.75 GHz). The registers, ports and sequence are in `doc/registers.rst`.
 
@@ -46,7 +48,7 @@ The split lock runs (`benches/lockc.py`) and the agreement bench (`benches/agree
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone of commit a57b021 (2026-12-23, this machine's 8 cores, empty HOME, wall time 5091 s), with doubled wire loads (wire = 2) at every corner. It ended `SIGNOFF PASS` with exit 0 after 5091 s (spec check 4426 s, faults 635 s): all 34 rows met, the four faults caught, and the stretch row static_phase, which gates nothing, printed as missed. The limits are the specification's. The margins that the doubled loads leave against the loads as estimated are in `doc/margins.rst`.
+The figures below are from one whole run of `.ci/run` on a clean clone of commit 75fba57 (2026-12-23, this machine's 8 cores, empty HOME), with doubled wire loads (wire = 2) at every corner and the main-branch balanced pump. It ended `SIGNOFF PASS` after 5270 s: the spec check passed 38 of 38 rows in 4454 s, the four faults were caught in 779 s, and the stretch row static_phase is now met at every corner. The limits are the specification's, and rows marked "own row" are the project's own. The margins that the doubled loads leave against the loads as estimated are in `doc/margins.rst` (from the run of a57b021, before the pump changed).
 
 | Row | Figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
@@ -55,30 +57,33 @@ The figures below are from one whole run of `.ci/run` on a clean clone of commit
 | prescaler_fmax, prescaler_fmin | prescaler.fmax_ghz, fmin_ghz | ≥ 5.5, ≤ 2 GHz | 15.25, 0.5 | 10.75, 0.5 | 21.56, 0.5 | schematic, driven by the ring's output stage |
 | divide_ratios | divider.ratios_ok | ≥ 115 | 115 | 115 | 115 | schematic |
 | divide_ends (own row) | divider_ends.ends_ok | ≥ 46 | 46 | 46 | 46 | schematic, band 0 at 0.20 V and band 15 at 0.50 V |
-| lock_typical | loop.lock_error_ps | ≤ 20 ps | 13.97 (2 ps step) |  |  | schematic, whole loop |
-| lock_settle | lockc.lock_error_ps | ≤ 20 ps | 7.17 | 6.90 | 6.89 | fitted ring and divider with the schematic PFD, pump, filter and bias |
+| lock_typical | loop.lock_error_ps | ≤ 20 ps | 11.18 (2 ps step) |  |  | schematic, whole loop |
+| lock_settle | lockc.lock_error_ps | ≤ 20 ps | 3.83 | 3.07 | 0.70 | fitted ring and divider with the schematic PFD, pump, filter and bias |
 | lock_count, lock_sign | lockc.count_error, sign_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic top, ten cycles from lock with ±20 ps |
-| power | power.total_mw | ≤ 20 mW | 2.83 at 4.5 GHz |  |  | schematic, 1 ps step |
-| bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.38, 5.52 | 5.43, 5.68 | 5.52, 5.52 | model fitted at the corner |
-| peaking | model.peaking_db | ≤ 1.5 dB | 0.42 | 0.87 | 0.57 | model |
+| power | power.total_mw | ≤ 20 mW | 2.85 at 4.5 GHz |  |  | schematic, 1 ps step |
+| bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.21, 5.31 | 5.16, 5.41 | 5.39, 5.48 | model fitted at the corner |
+| peaking | model.peaking_db | ≤ 1.5 dB | 0.36 | 0.47 | 0.59 | model |
 | lock_time | model.lock_us | ≤ 15 µs | 12.07 | 12.07 | 12.35 | model with the RTL |
 | monitor_detect | model.detect_us | ≤ 3 µs | 1.43 | 2.45 | 1.14 | model with the RTL |
 | monitor_quiet | model.false_flags | 0 | 0 | 0 | 0 | model with the RTL |
-| jitter, jitter_stretch | model.jitter_ps | ≤ 4 ps (stretch 3) | 1.88 (an estimate) |  |  | noise budget on the model fitted at tt |
-| ref_spur | model.spur_dbc | ≤ -35 dBc at ss |  | -90.5 |  | schematic PFD and pump with ten mismatch seeds, the fitted ring's gain |
-| static_phase (stretch) | model.static_phase_ps | ≤ 10 ps | 71.1 | 39.5 | 83.7 | the same mismatch runs, worst seed: not met (printed, gates nothing) |
-| model_peak, model_residual | agree.peak_error_pct, residual_error_pct | ≤ 20 % | 4.96, 14.26 | 1.02, 4.69 | 15.82, 18.57 | model against the schematic top, 20 ps step |
+| jitter, jitter_stretch | model.jitter_ps | ≤ 4 ps (stretch 3) | 1.92 (an estimate) |  |  | noise budget on the model fitted at tt |
+| ref_spur | model.spur_dbc | ≤ -35 dBc at ss |  | -106.9 |  | schematic PFD and pump with ten mismatch seeds, the fitted ring's gain |
+| static_phase (stretch), static_phase_bound (own row) | model.static_phase_ps | ≤ 10 ps | 4.45 | 5.00 | 5.09 | the same mismatch runs, worst seed |
+| pump_match (own row) | pump.mismatch_max_pct | ≤ 5 % | 0.50 | 0.75 | 0.47 | schematic pump, 2 ns pulses, codes 0, 5, 15 over 0.20 to 0.50 V |
+| pump_match_crossing (own row) | pump.crossing_mismatch_pct | ≤ 5 % |  | 0.33 |  | schematic, code 15, ss with passives 20 % low |
+| pump_balance_margin (own row) | pump.balance_pm_deg | ≥ 45° | 71.1 | 80.1 | 61.5 | schematic, small signal |
+| model_peak, model_residual | agree.peak_error_pct, residual_error_pct | ≤ 20 % | 9.24, 4.68 | 7.57, 2.35 | 15.00, 11.03 | model (5 ps step, not converged) against the schematic top, 20 ps step |
 | flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns | ≥ 0, ≥ 0 ns | 0.0152, 0.0233 (slow and fast libraries) |  |  | routed controller, OpenROAD flow, 5 % derate |
 | flow_route | flow.route_violations | 0 | 0 |  |  | routed controller |
 | divide_frac (own row) | divider_frac.frac_ok | ≥ 64 | 64 | 64 | 64 | schematic, a new ratio every divided cycle, 9 to 31 |
-| frac_lock, frac_error (own rows) | model.frac_lock_us, frac_error_ps | ≤ 15 µs, ≤ 20 ps | 12.07, 2.52 | 12.07, 2.01 | 13.09, 3.52 | model with the RTL at N = 14.25 |
+| frac_lock, frac_error (own rows) | model.frac_lock_us, frac_error_ps | ≤ 15 µs, ≤ 20 ps | 12.07, 2.53 | 12.07, 2.05 | 13.09, 3.55 | model with the RTL at N = 14.25 |
 | frac_cycles (own row) | model.frac_wrong_cycles | 0 | 0 | 0 | 0 | model with the RTL at N = 14.25 |
-| frac_spur, frac_jitter (own rows) | model.frac_spur_dbc, frac_jitter_ps | ≤ -35 dBc, ≤ 2.3 ps | -40.3, 1.09 (an estimate) |  |  | MASH 1-1-1 noise through the fitted loop |
+| frac_spur, frac_jitter (own rows) | model.frac_spur_dbc, frac_jitter_ps | ≤ -35 dBc, ≤ 2.3 ps | -40.4, 1.08 (an estimate) |  |  | MASH 1-1-1 noise through the fitted loop |
 | logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns | 0, ≥ 8, 0 | 0, 22, 0 |  |  | RTL |
 
 ![Phase noise by source at 4.5 GHz, tt, an estimate](doc/plots/phase_noise_tt.png)
 
-The model bench also prints `static_phase_nominal_ps` (4.06, 6.89 and 2.43 ps at tt, ss and ff in that run), the fitted pump's nominal offset without mismatch. The whole datasheet, with every row's margin at each corner, is `doc/datasheet.rst`.
+The model bench also prints `static_phase_nominal_ps` (1.25, 3.83 and 0.03 ps at tt, ss and ff in that run), the fitted pump's nominal offset without mismatch. The whole datasheet, with every row's margin at each corner, is `doc/datasheet.rst`.
 
 ## Getting started
 
@@ -92,7 +97,7 @@ and the tests (the known-answer tests, lint, synthesis and the reset test of the
 
     bash .ci/install && make test
 
-`make test` is the command that CI runs (`.ci/run`). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every miss is on the pending list; the last whole CI run (commit a57b021) ended `SIGNOFF PASS`.
+`make test` is the command that CI runs (`.ci/run`). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every miss is on the pending list.
 
 Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`, `make bias_noise`, `make model`), run the whole transistor lock transient with its plot (`make loop`, about half an hour), the split lock and agreement runs (`make lockc`, `make agree`), the mismatch run (`make mismatch`) and the noise budget (`make noise`), and, outside CI, the crossings (`make crossings`) and the wire-load margins (`make margins`), check and exercise the controller (`make rtl-check`, `make logic`), run its OpenROAD flow with the picture in `doc/plots/controller.png` (`make flow`), compare the merged prescaler with a gated-feedback one at every corner (`make prescaler-compare`), write the datasheet from a sign-off run (`make datasheet RUN_NAME=...`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
 
