@@ -287,10 +287,7 @@ def match_figures(folder, codes=CODES):
                 raise BenchError(f"code {code}, {WINDOW[index]} V: no idle points before the pulses")
             baseline = float(np.mean(current[quiet]))
             for state, start in zip(("up", "dn"), match_starts(index)):
-                inside = (time > start + MATCH_SKIP) & (time < start + MATCH_PULSE - 0.1e-9)
-                if np.count_nonzero(inside) < 5:
-                    raise BenchError(f"code {code}, {WINDOW[index]} V, {state}: too few points")
-                value = float(np.mean(current[inside])) - baseline
+                value = pulse_mean(time, current, start, f"code {code}, {WINDOW[index]} V, {state}") - baseline
                 currents[code, state, index] = value if state == "up" else -value
     figures, worst = {}, 0.0
     for code in codes:
@@ -400,14 +397,18 @@ def loop_figures(folder):
             "balance_pm_deg": margin}
 
 
+def pulse_mean(time, current, start, what):
+    """Mean current inside one 2 ns pulse, past its switching edge."""
+    inside = (time > start + MATCH_SKIP) & (time < start + MATCH_PULSE - 0.1e-9)
+    if np.count_nonzero(inside) < 5:
+        raise BenchError(f"{what}: too few points")
+    return float(np.mean(current[inside]))
+
+
 def probe_ratio(time, current, start):
-    values = []
-    for begin in (start, start + MATCH_PULSE + MATCH_GAP):
-        inside = (time > begin + MATCH_SKIP) & (time < begin + MATCH_PULSE - 0.1e-9)
-        if np.count_nonzero(inside) < 5:
-            raise BenchError(f"probe at {begin * 1e9:.1f} ns: too few points")
-        values.append(abs(float(np.mean(current[inside]))))
-    return values[0] / values[1] - 1
+    up, dn = (abs(pulse_mean(time, current, begin, f"probe at {begin * 1e9:.1f} ns"))
+              for begin in (start, start + MATCH_PULSE + MATCH_GAP))
+    return up / dn - 1
 
 
 def balance_figures(folder, rscale, icp_max):

@@ -291,17 +291,13 @@ def unit_deck(header, vdd):
     return "\n".join(lines) + "\n"
 
 
-def pump_deck(header, netlist, vdd, vctrl, code, on, balance=None):
+def pump_deck(header, netlist, vdd, vctrl, code, on):
     """Pump, bias and filter at the lock point.
 
     on: up and dn both on, vctrl held, fout is the current into vctrl. The balance samples the
     pump only between pulses and holds vbp through them, so vbp is held for AC here (1 F), and
-    its own noise comes from the balance decks. Otherwise the pump idles and vctrl is fed by a
-    1 GH choke, so fout is the open-circuit noise voltage there. balance "noise" idles the pump
-    with vctrl held and fout = v(vbp), the balance loop closed; a float drives vbp at that
-    on-state operating point and reads the pump's current against it."""
-    if balance is not None:
-        return balance_deck(header, netlist, vdd, vctrl, code, balance)
+    its own noise comes from balance_deck. Otherwise the pump idles and vctrl is fed by a
+    1 GH choke, so fout is the open-circuit noise voltage there."""
     if on:
         line = f"Vvc vctrl 0 dc {vctrl:.6f} ac 1"
         switches = [f"Vup up 0 {vdd}", "Vupb upb 0 0", f"Vdn dn 0 {vdd}", "Vdnb dnb 0 0",
@@ -327,6 +323,9 @@ write {raw}
 
 
 def balance_deck(header, netlist, vdd, vctrl, code, balance):
+    """The pump's balance at the lock point. balance "noise" idles the pump with vctrl held and
+    fout = v(vbp), the balance loop closed; a float drives vbp at that on-state operating point
+    and reads the pump's current against it."""
     if balance == "noise":
         switches = ["Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
                     f"bfout fout 0 v = v({HOLD_NODE})"]
@@ -492,7 +491,7 @@ def budget(fit, entry, jobs=2, log=print, table=None):
     # the balance's noise on vbp between pulses, and vbp's gain to the pump current
     held = sim.printed(logs["pump_on"], [f"v({HOLD_NODE})"], NoiseError)[f"v({HOLD_NODE})"]
     for name, kind in (("balance_noise", "noise"), ("balance_gain", held)):
-        (folder / f"{name}.sp").write_text(pump_deck(header, netlist, vdd, vctrl, code, True, balance=kind))
+        (folder / f"{name}.sp").write_text(balance_deck(header, netlist, vdd, vctrl, code, kind))
         fresh(folder / f"{name}.raw", folder / f"{name}.txt")
         sim.ngspice(folder / f"{name}.sp", folder)
     balance_v = read_spectra(folder / "balance_noise.raw")
