@@ -1,26 +1,37 @@
 # mbatspc build and verification
 PYTHON ?= python3
 CORNER ?= tt
+RATIO ?= 18
+PLOTS ?= build/plots
+LOCK_PLOT ?= $(PLOTS)/model_lock_$(CORNER)_n$(RATIO).png
+DOC_PLOTS ?= osc loop model-lock noise flow
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all model-lock loop osc prescaler divider pump pfd bias_noise outbuf model logic rtl-check swaps tables \
-	step-cost margins lockc agree mismatch noise crossings plots flow prescaler-compare datasheet \
-	test pytest signoff lock clean
+	step-cost margins lockc agree mismatch noise crossings doc-plots flow prescaler-compare datasheet \
+	test test-tools pytest signoff lock clean
 
 all: model-lock
 
-# lock from reset on the model at tt: calibration, band search and lock, with its plot
+# lock from reset on the model fitted at the corner, its verdict and its plot, all under build/
 model-lock:
-	$(PYTHON) benches/model.py --corner $(CORNER) --lock-plot
+	$(PYTHON) benches/model.py --corner $(CORNER) --lock-plot --ratio $(RATIO) --plot $(LOCK_PLOT)
 
 # typical lock transient on transistors, with its plot
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER)
-	$(PYTHON) -m mbatspc.plot_lock build/run/loop/$(CORNER)/lock.csv doc/plots/lock_$(CORNER).png
+	mkdir -p $(PLOTS)
+	$(PYTHON) -m mbatspc.plot_lock build/run/loop/$(CORNER)/lock.csv $(PLOTS)/lock_$(CORNER).png
 
 osc:
 	$(PYTHON) benches/osc.py --corner $(CORNER)
-	$(PYTHON) -m mbatspc.plot_tuning build/run/osc/$(CORNER)/tuning.csv doc/plots/tuning_$(CORNER).png
+	mkdir -p $(PLOTS)
+	$(PYTHON) -m mbatspc.plot_tuning build/run/osc/$(CORNER)/tuning.csv $(PLOTS)/tuning_$(CORNER).png
+
+# the datasheet's plots of these runs at tt, made again into doc/plots (about an hour),
+# or some of them: make doc-plots DOC_PLOTS=model-lock
+doc-plots:
+	$(MAKE) $(DOC_PLOTS) CORNER=tt RATIO=18 PLOTS=doc/plots LOCK_PLOT=doc/plots/model_lock_tt.png
 
 prescaler divider pump pfd bias_noise model:
 	$(PYTHON) benches/$@.py --corner $(CORNER)
@@ -55,7 +66,7 @@ mismatch:
 
 # the jitter estimate at 4.5 GHz by source, with its plot
 noise:
-	$(PYTHON) -m mbatspc.noise --corner $(CORNER)
+	$(PYTHON) -m mbatspc.noise --corner $(CORNER) --plot $(PLOTS)/phase_noise_$(CORNER).png
 
 # each block's shortest bench at the crossings of the corners (about an hour; never in CI)
 crossings:
@@ -67,7 +78,7 @@ margins:
 
 # the controller through the stock OpenROAD flow at the slow and fast corners, with its picture
 flow:
-	$(PYTHON) benches/flow.py
+	$(PYTHON) benches/flow.py --plot $(PLOTS)/controller.png
 
 # the merged prescaler against the gated-feedback reference on the prescaler bench, every corner
 prescaler-compare:
@@ -85,7 +96,10 @@ signoff:
 	signoff run signoff/mbatspc.toml
 
 # the test command of the README: known-answer tests, the logic checks, then the whole sign-off run
-test: pytest rtl-check signoff
+test: test-tools pytest rtl-check signoff
+
+test-tools:
+	bash .ci/install --check test
 
 # refresh the locked limits from the shared tree (never in CI)
 lock:

@@ -47,9 +47,11 @@ def main():
             f"dn {statics['dn'] * 1e6:.3f} uA; charge per phase error up {pulse['gain_up'] * 1e6:.3f} uA, "
             f"dn {pulse['gain_dn'] * 1e6:.3f} uA; reset {pulse['reset'] * 1e12:.2f} ps; "
             f"filter branch {branch:.1f} ohm")
+        delay = fitting.divider_delay(header, netlist, pump_folder, vdd, RATIO)
+        say(f"# divider delay {delay * 1e12:.1f} ps from ckp to dout")
         base = {"corner": entry["name"], "vdd": vdd, "rscale": entry["params"].get("rscale", 1.0),
                 "cscale": entry["params"].get("cscale", 1.0), "pump": pump, "pfd": {"reset": pulse["reset"]},
-                "filter_ohm": branch}
+                "filter_ohm": branch, "divider": {"delay": delay}}
         fits = {"matched": dict(base, ring=lockrun.ring_fit(lockrun.matched_curve(band.coefficients, preset))),
                 "bench": dict(base, ring=lockrun.ring_fit(band.coefficients))}
         out = {}

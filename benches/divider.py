@@ -93,6 +93,7 @@ def deck_text(header, netlist, entry, frequency, starts, stop, waves, pfd, steps
 * default chgtol of 1e-14 that leaves the step unchecked, Newton fails on a
 * clock edge within a few hundred cycles (timestep too small).
 .options method=gear chgtol=1e-16
+.options klu
 
 .subckt bench_inv a y vdd vss nf=1
 Np y a vdd vdd pmos_rvt l=20n nfin={{nf}}

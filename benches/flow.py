@@ -23,7 +23,7 @@ SLACK_TCL = ROOT / "flow" / "slack.tcl"
 SDC = ROOT / "flow" / "constraint.sdc"
 DESIGN = "mbatspc_ctrl"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
-PLOT = ROOT / "doc" / "plots" / "controller.png"
+PLOT = ROOT / "build" / "plots" / "controller.png"
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 # OpenSTA reports INF slack (1e30 s) where nothing is constrained
 SLACK_BOUND_NS = 1e3
@@ -126,6 +126,7 @@ def time_corner(corner, results):
 
 
 def plot(results, metrics, target):
+    target.parent.mkdir(parents=True, exist_ok=True)
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     layers = Path(orfs_variable("PLATFORM_DIR")) / "KLayout" / "asap7.lyp"
     title = f"{DESIGN}: {metrics['cell_count']} cells, core {metrics['core_area_um2']:.0f} um2"

@@ -20,7 +20,7 @@ from mbatspc.trim import code_for  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-BENCH = [ROOT / "tests" / "rtl" / "plant.sv", ROOT / "tests" / "rtl" / "logic_tb.sv"]
+BENCH = [ROOT / "tests" / "rtl" / name for name in ("plant.sv", "ideal_plant.sv", "logic_tb.sv")]
 RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
 FREF = 250e6
 VMID = 0.35
@@ -32,6 +32,12 @@ TRIM_COUNT = 512
 MODEL_MICROSECONDS = {"lock": 13.5, "unreachable": 10, "lost_returned": 28, "rewrite": 26, "slow_slip": 19,
                       "no_reference": 3.5}
 CASE_LINE = re.compile(r"^case (\w+) (pass|fail)((?:\s.*)?)$")
+# cases that drive div_out themselves or need only the sequence run on the ideal loop, which is
+# about thirty times cheaper than the plant
+IDEAL_SCENARIOS = {"locked_phase", "half_rate", "stopped_high", "stopped_low", "divider_stopped", "refused",
+                   "count_read", "rewrite_sweep", "enable_sweep", "rewrite_at", "manual_settings",
+                   "enable_in_lock", "run_without_lock", "monitor_relock"}
+ENGINES = {"model": "the model (RTL in ngspice)", "plant": "the Icarus plant", "ideal": "the Icarus ideal loop"}
 
 
 class LogicError(RuntimeError):
@@ -119,7 +125,9 @@ class Case:
     engine: str = ""
 
     def __post_init__(self):
-        self.engine = self.engine or ("model" if self.scenario in MODEL_MICROSECONDS else "plant")
+        if not self.engine:
+            self.engine = "model" if self.scenario in MODEL_MICROSECONDS else \
+                "ideal" if self.scenario in IDEAL_SCENARIOS else "plant"
 
 
 def expected(case):
@@ -130,6 +138,14 @@ def expected(case):
     case.codes = tuple(sorted({code_for(d + shift) for shift in (-1.5, 0.0, 1.5)}))
     case.args = dict(case.args, gain=round(d))
     case.note = case.note or f"band {band}, D = {d:.1f}"
+    return case
+
+
+def settings(case):
+    """The expected band, codes and gain handed to the testbench, which checks them itself at every point."""
+    expected(case)
+    case.args = dict(case.args, band=case.bands[0], code_min=min(case.codes), code_max=max(case.codes))
+    case.bands, case.codes = (), ()
     return case
 
 
@@ -191,6 +207,31 @@ def case_list():
     found.append(Case("ratio_written_in_lock", "rewrite", nominal, 14, note="N = 10, then 14"))
     found.append(Case("ratio_refused", "refused", nominal, 10))
     found.append(Case("count_read_across_update", "count_read", nominal, 10))
+
+    # restarts at every step of the search and the trim: N = 18 written in lock at 14, then 14
+    # written again k cycles later, for every k near a step boundary and on a grid
+    found.append(settings(Case("restart_sweep", "rewrite_sweep", nominal, 14, {"first": 18, "near": 3, "every": 128},
+                               "N = 18, then 14 after k cycles, k over the search and trim")))
+    found.append(settings(Case("restart_sweep_manual_band", "rewrite_sweep", nominal, 14,
+                               {"first": 14, "near": 3, "every": 128, "manual": None},
+                               "band 7 manual, N = 14 again after k cycles of the trim")))
+    found.append(settings(Case("restart_stale_search_done", "rewrite_at", nominal, 14,
+                               {"from": 10, "first": 14, "every": 286},
+                               "lock at 10, N = 14, and 14 again 286 cycles into the search")))
+
+    # the enable
+    found.append(settings(Case("enable_sweep", "enable_sweep", nominal, 10, {"near": 1, "every": 128},
+                               "CONTROL = 0 in lock and k cycles into the search and trim, 1 a microsecond later")))
+    found.append(settings(Case("enable_in_lock", "enable_in_lock", nominal, 10, {"hold": 1250},
+                               "CONTROL = 0 in lock at N = 10, 1 again after 5 us")))
+
+    # settings, retries and the monitor
+    found.append(settings(Case("manual_settings", "manual_settings", nominal, 14,
+                               note="band 7 and code 12 manual at N = 14, then the search again")))
+    found.append(Case("run_without_lock", "run_without_lock", unreachable, 18,
+                      note="no band reaches N = 18, so every release times out"))
+    found.append(Case("monitor_quiet_relock", "monitor_relock", nominal, 10, {"step": 12},
+                      "reference 12 % up in lock at N = 10"))
 
     # slow slip: the band tops 0.2 % above the target, and the reference then steps up 0.5 %
     slip = scale_to(nominal, 15, WINDOW[1], 14 * FREF * 1.002)
@@ -346,10 +387,11 @@ def model_case(case, folder):
 
 # Icarus runs
 
-def compile_bench(folder):
+def compile_bench(folder, ideal=False):
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "logic_tb.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", "logic_tb"] + [str(p) for p in RTL + BENCH]
+    image = folder / ("logic_tb_ideal.vvp" if ideal else "logic_tb.vvp")
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "logic_tb", f"-Plogic_tb.IDEAL={int(ideal)}"]
+    command += [str(p) for p in RTL + BENCH]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():
         raise LogicError(f"iverilog failed: {result.stderr.strip()[:400]}")
@@ -369,7 +411,7 @@ def run_case(case, image, folder, timeout=900):
     bands = folder / "bands.txt"
     bands.write_text(case.plan.text())
     command = ["vvp", "-n", str(image), f"+case={case.scenario}", f"+bands={bands}", f"+ratio={case.ratio}"]
-    command += [f"+{key}={value}" for key, value in case.args.items()]
+    command += [f"+{key}" if value is None else f"+{key}={value}" for key, value in case.args.items()]
     start = time.time()
     try:
         result = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=timeout)
@@ -431,7 +473,7 @@ def main():
     start = time.time()
     try:
         unknowns = reset_test(folder / "reset")
-        image = compile_bench(folder / "icarus")
+        images = {"plant": compile_bench(folder / "icarus"), "ideal": compile_bench(folder / "icarus", ideal=True)}
         prepare_model(folder / "model")
     except (LogicError, subprocess.TimeoutExpired, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -446,13 +488,14 @@ def main():
         runs += [(c, "plant") for c in cases if c.engine == "model"]
 
     # longest first, so that two workers finish together
-    runs.sort(key=lambda item: -MODEL_MICROSECONDS.get(item[0].scenario, 1.0) if item[1] == "model" else -0.5)
+    runs.sort(key=lambda item: -MODEL_MICROSECONDS.get(item[0].scenario, 1.0) if item[1] == "model"
+              else -0.8 if item[0].scenario.endswith("sweep") else -0.5)
 
     def work(item):
         case, engine = item
         if engine == "model":
             return run_on_model(case, folder / "model" / case.label)
-        return run_case(case, image, folder / "icarus" / case.label)
+        return run_case(case, images[engine], folder / "icarus" / case.label)
 
     with ThreadPoolExecutor(max(1, args.jobs)) as pool:
         results = list(pool.map(work, runs))
@@ -462,7 +505,7 @@ def main():
     for (case, engine), (passed, detail, seconds, ran) in sorted(zip(runs, results), key=lambda r: cases.index(r[0][0])):
         failures += not passed
         broken += not ran
-        where = "the model (RTL in ngspice)" if engine == "model" else "the Icarus plant"
+        where = ENGINES[engine]
         note = f" ({case.note})" if case.note else ""
         print(f"case {case.label}: {'pass' if passed else 'fail'} on {where}{note}, {seconds:.0f} s; {detail}")
     print(f"failures = {failures}")

@@ -46,10 +46,24 @@ def aligned_reference(fit, band, code, ratio, vctrl, folder_name):
     return float(late[0])
 
 
-def bandwidth_run(fit, ratio):
-    """Paired runs from lock, with and without a 20 ps reference step, and |H| from their difference."""
-    band = fitting.search_band(fit, ratio)
-    code, difference = fitting.trim_code(fit, band, ratio)
+def rtl_codes(lock_job, ratio):
+    """Band and pump code that the RTL held at its lock flag in the lock run at this ratio."""
+    result = lock_job.result()
+    flags = result.rises("lock", after=RELEASE)
+    if not flags.size:
+        raise BenchError(f"N = {ratio}: the RTL's lock run never locked, so it chose no code")
+    band, code = result.bus("band", flags[0]), result.bus("icp", flags[0])
+    if band is None or code is None:
+        raise BenchError(f"N = {ratio}: band or pump code unknown at the lock flag")
+    return band, code
+
+
+def bandwidth_run(fit, ratio, lock_job):
+    """Paired runs from lock, with and without a 20 ps reference step, and |H| from their difference.
+
+    The band and pump code are those that the RTL chose in its own lock run at this ratio."""
+    band, code = rtl_codes(lock_job, ratio)
+    rule, difference = fitting.trim_code(fit, band, ratio)
     vctrl = fitting.lock_point(fit, band, ratio)
     if vctrl is None:
         raise BenchError(f"N = {ratio}: band {band} does not reach {ratio * FREF:.4e} Hz")
@@ -82,7 +96,7 @@ def bandwidth_run(fit, ratio):
     peaking = max(peaking, 20 * np.log10(fine_peak))
     s_magnitude, point = fitting.closed_loop(fit, band, ratio, code, GRID)
     s_bandwidth, s_peaking = fitting.bandwidth_and_peak(GRID, s_magnitude)
-    return dict(ratio=ratio, band=band, code=code, difference=difference, vctrl=vctrl, bandwidth=bandwidth,
+    return dict(ratio=ratio, band=band, code=code, rule=rule, difference=difference, vctrl=vctrl, bandwidth=bandwidth,
                 peaking=peaking, s_bandwidth=s_bandwidth, s_peaking=s_peaking, kvco=point["kvco"],
                 icp=point["icp"], overshoot=float(np.max(shift) - PHASE_STEP), samples=int(after.sum()))
 
@@ -181,49 +195,130 @@ def preset_study(fit, offsets_mv=(0.0, 0.1, 0.17, 0.25), gains=(1.2, 1.3)):
               f"{zero * 1e9:.1f} ns, far-side peak {errors[:60].min():.2f} ps, e(40) {errors[40]:.2f} ps", flush=True)
 
 
-def lock_plot(result, ratio, corner_name, label):
-    """The lock transient of one RTL run: CSV under build and a PNG in doc/plots."""
+def lock_steps(result):
+    """Start times of the controller's start-up steps in one lock run, from its outputs."""
+    def first(times):
+        return float(times[0]) if times.size else None
+
+    held = first(result.falls("div_rst_n", after=RELEASE))
+    search = first(result.rises("div_rst_n", after=held)) if held is not None else None
+    release = first(result.rises("pfd_en", after=RELEASE))
+    counts = np.concatenate([result.rises(name, after=RELEASE) for name in ("pre_lo", "pre_hi")])
+    count_ends = np.concatenate([result.falls(name, after=RELEASE) for name in ("pre_lo", "pre_hi")])
+    if release is not None:
+        count_ends = count_ends[count_ends <= release]
+    return dict(bias=RELEASE, search=search, counts=float(counts.min()) if counts.size else None,
+                counts_end=float(count_ends.max()) if count_ends.size else None, release=release,
+                lock=first(result.rises("lock", after=RELEASE)))
+
+
+def lock_plot(result, ratio, corner_name, label, target, clip_ps=400):
+    """The lock transient of one RTL run with its start-up steps marked: a PNG and a CSV beside it."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    enabled = result.rises("pfd_en", after=RELEASE)
-    times, errors = fitting.nearest_errors(result.ref, result.div, enabled[-1] if enabled.size else RELEASE)
-    folder = sim.workdir("model", corner_name)
-    table = folder / f"model_lock_{corner_name}.csv"
+    steps = lock_steps(result)
+    times, errors = fitting.nearest_errors(result.ref, result.div, steps["release"] or RELEASE)
     bands = [result.bus("band", when) for when in result.time]
+    codes = [result.bus("icp", when) for when in result.time]
     locks = [result.level("lock", when) for when in result.time]
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    table = target.with_suffix(".csv")
     with open(table, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["# " + label])
-        out.writerow(["time_s", "vctrl_v", "band", "lock", "phase_error_s"])
-        for when, vctrl, band, lock in zip(result.time, result.analog["vctrl"], bands, locks):
+        out.writerow(["time_s", "vctrl_v", "band", "icp", "lock", "phase_error_s"])
+        for when, vctrl, band, code, lock in zip(result.time, result.analog["vctrl"], bands, codes, locks):
             k = min(np.searchsorted(times, when), times.size - 1)
-            error = f"{errors[k]:.6e}" if abs(times[k] - when) < 2e-9 else ""
-            out.writerow([f"{when:.6e}", f"{vctrl:.6f}", band, lock, error])
+            error = f"{errors[k]:.6e}" if times.size and abs(times[k] - when) < 2e-9 else ""
+            out.writerow([f"{when:.6e}", f"{vctrl:.6f}", band, code, lock, error])
 
-    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 6.4), dpi=90)
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 6.4), dpi=90)
     micro = result.time * 1e6
-    axes[0].plot(micro, result.analog["vctrl"] * 1e3, color="tab:red")
-    axes[0].set_ylabel("vctrl (mV)")
-    axes[1].step(micro, bands, where="post")
-    axes[1].set_ylabel("band")
-    axes[2].step(micro, locks, where="post", color="tab:green")
-    axes[2].set_ylabel("lock")
-    axes[3].plot(times * 1e6, np.clip(errors * 1e12, -400, 400), ".", markersize=1.5)
-    axes[3].axhline(20, color="grey", linestyle=":")
-    axes[3].axhline(-20, color="grey", linestyle=":")
-    axes[3].set_ylim(-420, 420)
-    axes[3].set_ylabel("phase error (ps)")
-    axes[3].set_xlabel("time from start (µs)")
-    axes[0].set_title(f"Model lock from reset, N = {ratio}, {corner_name}: {label}", fontsize=8)
+    spans = [("bias wait", "bias", "search", "tab:gray"), ("band search", "search", "counts", "tab:blue"),
+             ("gain counts (trim)", "counts", "counts_end", "tab:orange")]
     for axis in axes:
+        for name, start, end, colour in spans:
+            if steps[start] is not None and steps[end] is not None:
+                axis.axvspan(steps[start] * 1e6, steps[end] * 1e6, color=colour, alpha=0.18,
+                             label=name if axis is axes[0] else None)
+        for name, colour in (("release", "tab:purple"), ("lock", "tab:green")):
+            if steps[name] is not None:
+                axis.axvline(steps[name] * 1e6, color=colour, linestyle="--", linewidth=1,
+                             label=("release" if name == "release" else "lock flag") if axis is axes[0] else None)
         axis.grid(alpha=0.3)
+
+    axes[0].plot(micro, result.analog["vctrl"] * 1e3, color="tab:red", linewidth=0.8)
+    axes[0].set_ylabel("vctrl (mV)")
+    axes[0].legend(fontsize=6, loc="lower right", ncol=2)
+    axes[1].step(micro, bands, where="post", label="band")
+    axes[1].step(micro, codes, where="post", color="tab:brown", label="trim code (icp)")
+    axes[1].set_ylabel("code")
+    axes[1].set_ylim(-0.5, 15.5)
+    axes[1].legend(fontsize=6, loc="upper left")
+    if steps["release"] is not None:
+        band, code = result.bus("band", steps["release"]), result.bus("icp", steps["release"])
+        axes[1].annotate(f"band {band}, trim code {code}", (steps["release"] * 1e6, code), fontsize=7,
+                         xytext=(4, 4), textcoords="offset points")
+
+    # Errors beyond the clip are drawn on its edge as triangles so the settling stays readable.
+    error_ps = errors * 1e12
+    inside = np.abs(error_ps) <= clip_ps
+    axes[2].plot(times[inside] * 1e6, error_ps[inside], ".", markersize=1.5)
+    axes[2].plot(times[~inside] * 1e6, np.sign(error_ps[~inside]) * clip_ps, "v", markersize=2, color="tab:gray")
+    axes[2].axhline(LOCK_WINDOW * 1e12, color="grey", linestyle=":")
+    axes[2].axhline(-LOCK_WINDOW * 1e12, color="grey", linestyle=":")
+    axes[2].annotate(f"±{LOCK_WINDOW * 1e12:g} ps", (1, LOCK_WINDOW * 1e12), xycoords=("axes fraction", "data"),
+                     ha="right", va="bottom", fontsize=7, color="grey")
+    axes[2].set_ylim(-1.05 * clip_ps, 1.05 * clip_ps)
+    axes[2].set_ylabel(f"phase error (ps)\nclipped at ±{clip_ps:g} ps")
+    axes[2].set_xlabel("time from start (µs)")
+    axes[0].set_title(f"Model lock from reset, N = {ratio}, {corner_name}: {label}", fontsize=8)
     figure.tight_layout()
-    target = sim.ROOT / "doc" / "plots" / f"model_lock_{corner_name}.png"
     figure.savefig(target)
-    print(f"# lock plot {target}, table {table}")
+    plt.close(figure)
+    return table
+
+
+def lock_job(fit, ratio, corner_name, target):
+    """The main job: one lock from reset, its verdict against the lock_time row and its plot."""
+    import tomllib
+
+    with open(sim.LIMITS, "rb") as handle:
+        limit = next(row["max"] for row in tomllib.load(handle)["spec"] if row["name"] == "lock_time") * 1e-6
+    stop = 16e-6
+    print(f"# lock from reset at N = {ratio}, {stop * 1e6:.0f} us on the model with the RTL", flush=True)
+    result = lock_run(fit, ratio, tstop=stop, name=f"lock_plot{ratio}")
+    try:
+        locked, detail = lock_time(result, ratio)
+    except BenchError as error:
+        print(f"# {error}")
+        locked, detail = None, {}
+    steps = lock_steps(result)
+    if steps["release"] is not None:
+        band, code = result.bus("band", steps["release"]), result.bus("icp", steps["release"])
+        print(f"band {band}, trim code {code}, loop released at {(steps['release'] - RELEASE) * 1e6:.2f} us")
+    tail = result.time > result.time[-1] - 1e-6
+    point = float(np.mean(result.analog["vctrl"][tail]))
+    expected = fitting.lock_point(fit, band, ratio) if steps["release"] is not None else None
+    print(f"lock point vctrl {point:.3f} V (mean of the last us" +
+          (f", the fit's {expected:.3f} V)" if expected is not None else ")"))
+    label = f"benches/model.py --lock-plot --ratio {ratio} --corner {corner_name}, {time.strftime('%Y-%m-%d')}"
+    table = lock_plot(result, ratio, corner_name, label, target)
+    shown = [path.resolve().relative_to(sim.ROOT) if path.resolve().is_relative_to(sim.ROOT) else path
+             for path in (Path(target), table)]
+    print(f"plot {shown[0]}, table {shown[1]}")
+    if locked is None:
+        print(f"no lock within {stop * 1e6:.0f} us, limit {limit * 1e6:g} us: not met")
+        return 1
+    print(f"lock flag at {detail['flag'] * 1e6:.2f} us, phase error within {LOCK_WINDOW * 1e12:g} ps "
+          f"from {detail['settled'] * 1e6:.2f} us")
+    verdict = "met" if locked <= limit else "not met"
+    print(f"lock time {locked * 1e6:.2f} us, limit {limit * 1e6:g} us: {verdict}")
+    return 0 if locked <= limit else 1
 
 
 def main():
@@ -232,21 +327,30 @@ def main():
     # ngspice runs wait for a machine-wide slot (sim.machine_slot), so a busy machine keeps
     # one a core while an idle one, as in the faults check, runs the fit's bands six at once
     parser.add_argument("--jobs", type=int, default=6, help="ngspice processes side by side")
-    parser.add_argument("--lock-plot", action="store_true", help="only the lock transient plot, N = 18")
+    parser.add_argument("--lock-plot", action="store_true",
+                        help="only the main job: lock from reset at --ratio, its verdict and plot")
+    parser.add_argument("--ratio", type=int, default=18, choices=range(9, 32), metavar="N",
+                        help="N of the --lock-plot run, 9 to 31 (default 18)")
+    parser.add_argument("--plot", default=None,
+                        help="PNG of the --lock-plot run (default build/plots/model_lock_CORNER_nN.png)")
     parser.add_argument("--preset-study", action="store_true",
                         help="only the loop bench's 100 ps step on the model, with C1 preset errors")
     args = parser.parse_args()
     started = time.time()
-    entry = sim.corner(args.corner)
+    try:
+        entry = sim.corner(args.corner)
+    except sim.SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
 
+    if args.lock_plot:
+        print(f"# fitting the model at {entry['name']} from its block runs (ring, pump, filter, detector)",
+              flush=True)
     fit, report = fitting.measure(entry["name"], args.jobs, log=lambda line: print(line, flush=True))
     print(f"fit_s = {time.time() - started:.0f}", flush=True)
     if args.lock_plot:
-        result = lock_run(fit, 18, tstop=16e-6, name="lock_plot")
-        locked, _ = lock_time(result, 18)
-        print(f"lock_us = {locked * 1e6:.3f}" if locked is not None else "# no lock within the run")
-        lock_plot(result, 18, entry["name"], f"benches/model.py --lock-plot, {time.strftime('%Y-%m-%d')}")
-        return 0
+        target = args.plot or sim.ROOT / "build" / "plots" / f"model_lock_{entry['name']}_n{args.ratio}.png"
+        return lock_job(fit, args.ratio, entry["name"], target)
     if args.preset_study:
         preset_study(fit)
         return 0
@@ -280,7 +384,7 @@ def main():
         locks = {ratio: pool.submit(lock_run, fit, ratio) for ratio in (*RATIOS, far)}
         frac_lines = []
         frac_job = pool.submit(fractional.run, fit, entry, log=frac_lines.append)
-        bandwidths = [pool.submit(bandwidth_run, fit, ratio) for ratio in RATIOS]
+        bandwidths = [pool.submit(bandwidth_run, fit, ratio, locks[ratio]) for ratio in RATIOS]
         quiet = waiting.submit(quiet_and_detect, fit, locks[QUIET_RATIO])
         lost = waiting.submit(lost_reference, fit, locks[QUIET_RATIO])
 
@@ -288,7 +392,8 @@ def main():
         for job in bandwidths:
             found = job.result()
             n = found["ratio"]
-            print(f"# N = {n}: band {found['band']}, code {found['code']}, Kvco {found['kvco'] / 1e9:.3f} GHz/V, "
+            print(f"# bw at N = {n} with band {found['band']} and code {found['code']} from the RTL's lock run "
+                  f"(the trim rule on the fit gives code {found['rule']}): Kvco {found['kvco'] / 1e9:.3f} GHz/V, "
                   f"Icp {found['icp'] * 1e6:.2f} uA, overshoot {found['overshoot'] * 1e12:.3f} ps "
                   f"after a 20 ps step", flush=True)
             figures[f"band_n{n}"] = found["band"]
@@ -300,13 +405,14 @@ def main():
         figures["bw_min_mhz"] = min(figures[f"bw_n{n}_mhz"] for n in RATIOS)
         figures["bw_max_mhz"] = max(figures[f"bw_n{n}_mhz"] for n in RATIOS)
         figures["peaking_db"] = max(figures[f"peaking_n{n}_db"] for n in RATIOS)
+        for row, pick in (("bw_min_mhz", min), ("bw_max_mhz", max), ("peaking_db", max)):
+            key = "peaking_n{}_db" if row == "peaking_db" else "bw_n{}_mhz"
+            n = pick(RATIOS, key=lambda ratio: figures[key.format(ratio)])
+            print(f"# {row} at N = {n} with code {figures[f'code_n{n}']} from the RTL's lock run")
 
         worst = 0.0
         for ratio, job in locks.items():
             result = job.result()
-            if result.reversals:
-                print(f"# N = {ratio}: {len(result.reversals)} d_cosim time reversals, the largest "
-                      f"{max(result.reversals) * 1e12:.1f} ps")
             locked, detail = lock_time(result, ratio)
             if locked is None:
                 print(f"# N = {ratio}: no lock within {LOCK_STOP * 1e6:.0f} us (flag {detail['flag']})")

@@ -42,7 +42,11 @@ def main():
         bands = list(range(first, last + 1))
     else:
         bands = [int(x) for x in args.bands.split(",")]
-    entry, _, _, folder = sim.context("osc", args.corner)
+    try:
+        entry, _, _, folder = sim.context("osc", args.corner)
+    except sim.SimulationError as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
     start = time.time()
     try:
         rows = sweep(bands, entry["name"], args.jobs)

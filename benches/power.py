@@ -13,14 +13,17 @@ from mbatspc import measure, ring, sim  # noqa: E402
 from mbatspc.waves import read_waves  # noqa: E402
 
 RATIO = 18
-START_NS = 20.0
-STOP_NS = 32.0
+# The ring is steady 6 ns after the start; a window of 10 to 22 ns read the same power
+# as 20 to 32 ns within 0.01 %, and 2 ps the same as 1 ps (doc/run_time.rst).
+START_NS = 10.0
+STOP_NS = 22.0
+STEP_PS = 2
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--step-ps", type=int, default=1, help="maximum transient step")
+    parser.add_argument("--step-ps", type=int, default=STEP_PS, help="maximum transient step")
     args = parser.parse_args()
     entry, header, netlist, folder = sim.context("power", args.corner)
     vdd = entry["vdd"]

@@ -1,8 +1,10 @@
-* 3/4 dual-modulus prescaler with the modulus gate in the feedback path, reference for spice/prescaler34.sp
+* 3/4 dual-modulus prescaler with the modulus gate in front of the first flip-flop, reference for spice/prescaler34.sp
 
-* Same devices, flip-flops and state sequence as prescaler34. The merged first
-* stage is split into static gates g = not(x * bb), x = not(a * mcb), which feed a
-* plain TSPC first stage, so n1a = not(b + a*mcb) as before.
+* Both flip-flops are copies of prescaler34's flip-flop B, devices and sizes alike,
+* whose third stage is pulled down through its own input. Two NAND2 form the first
+* input d = not(not(a*mcb) * bb) = b + a*mcb, so a = not(d) runs the state sequence
+* of prescaler34 without its n1ab inverter. The NAND2 pair divided to 13.94 GHz at
+* tt against 13.38 GHz for one OAI21 of ab, mc and bb, so the reference takes it.
 .subckt prescaler34_gated_inv a y vdd vss
 Np y a vdd vdd pmos_rvt l=20n nfin=1
 Nn y a vss vss nmos_rvt l=20n nfin=1
@@ -18,27 +20,22 @@ Cw_ns ns vss {0.15f*wire}
 
 .subckt prescaler34_gated ck mc pout vdd vss
 
-* modulus control
+* modulus control and gate
 Xmcb mc mcb vdd vss prescaler34_gated_inv
-
-* modulus gate, fed back from both flip-flops
 Xgx a mcb x vdd vss prescaler34_gated_nand
-Xgg x bb g vdd vss prescaler34_gated_nand
+Xgd x bb d vdd vss prescaler34_gated_nand
 
-* flip-flop A, first stage n1a = not(g)
-Npa3 pa2 g vdd vdd pmos_rvt l=20n nfin=1
-Npa4 n1a ck pa2 vdd pmos_rvt l=20n nfin=1
-Nna1 n1a g vss vss nmos_rvt l=20n nfin=1
-
-* flip-flop A, second and third stages, as in prescaler34
-Npa5 n2a ck vdd vdd pmos_rvt l=20n nfin=1
-Nna4 n2a n1a na2 vss nmos_rvt l=20n nfin=2
-Nna5 na2 ck vss vss nmos_rvt l=20n nfin=2
-Npa6 a n2a vdd vdd pmos_rvt l=20n nfin=1
-Xn1ab n1a n1ab vdd vss prescaler34_gated_inv
-Nna6 a ck na3 vss nmos_rvt l=20n nfin=1
-Nna7 na3 n2a na4 vss nmos_rvt l=20n nfin=1
-Nna8 na4 n1ab vss vss nmos_rvt l=20n nfin=1
+* flip-flop A, a = not(d)
+Npa1 pa1 d vdd vdd pmos_rvt l=20n nfin=1
+Npa2 n1a ck pa1 vdd pmos_rvt l=20n nfin=1
+Nna1 n1a d vss vss nmos_rvt l=20n nfin=1
+Npa3 n2a ck vdd vdd pmos_rvt l=20n nfin=1
+Nna2 n2a n1a na1 vss nmos_rvt l=20n nfin=2
+Nna3 na1 ck vss vss nmos_rvt l=20n nfin=2
+Npa4 a n2a vdd vdd pmos_rvt l=20n nfin=1
+Nna4 a ck na2 vss nmos_rvt l=20n nfin=1
+Nna5 na2 n2a na3 vss nmos_rvt l=20n nfin=1
+Nna6 na3 d vss vss nmos_rvt l=20n nfin=1
 Xab a ab vdd vss prescaler34_gated_inv
 
 * flip-flop B, b follows a
@@ -61,15 +58,14 @@ Nno pout bb vss vss nmos_rvt l=20n nfin=2
 * wire loads
 Cw_mcb mcb vss {0.15f*wire}
 Cw_x x vss {0.15f*wire}
-Cw_g g vss {0.15f*wire}
-Cw_pa2 pa2 vss {0.15f*wire}
+Cw_d d vss {0.15f*wire}
+Cw_pa1 pa1 vss {0.15f*wire}
 Cw_n1a n1a vss {0.15f*wire}
 Cw_n2a n2a vss {0.15f*wire}
-Cw_na2 na2 vss {0.15f*wire}
+Cw_na1 na1 vss {0.15f*wire}
 Cw_a a vss {0.15f*wire}
+Cw_na2 na2 vss {0.15f*wire}
 Cw_na3 na3 vss {0.15f*wire}
-Cw_na4 na4 vss {0.15f*wire}
-Cw_n1ab n1ab vss {0.15f*wire}
 Cw_ab ab vss {0.15f*wire}
 Cw_pb1 pb1 vss {0.15f*wire}
 Cw_n1b n1b vss {0.15f*wire}

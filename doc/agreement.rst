@@ -170,55 +170,105 @@ per phase error was within 0.8 % of its DC current at every corner. The match
 therefore moved the model's figures by at most 0.06 ps, and at ff it moved
 them away from the transistors (see the last column below).
 
-Both sides agree within 0.2 ps up to k = 30 at every corner in these runs.
+With the replica-balanced pump (runs of 2026-12-22), both sides agreed within 0.2 ps up to k = 30 at every corner.
 After that the transistors' e(k) stays 0.4 to 0.5 ps above the model's until
 k = 60, which sets most of the residual error. A detector and pump run at tt
 with pin offsets from -31.5 to -1.5 ps gave the same 12.24 µA of charge per
 phase error as the wide offsets, so the pump's gain near zero error is not the
 cause.
 
-With the main-branch balanced pump the ff run missed both rows (peak and
-residual 20.50 and 20.22 %, ``python3 benches/agree.py --corner ff``,
-2026-12-23, with the model at its usual 50 ps step). The model side of that
-run and of the tt and ss runs of the same day was then run again on the same
-fits and against the same transistor e(k) at other maximum steps (a script
-outside the project, not committed, calling ``lockrun.model_step_error``):
+With the main-branch balanced pump the model's figures moved by up to 20
+points between maximum steps of 50, 10, 5 and 3 ps, and at 2, 3 and 5 ps
+single divided edges of the model landed 2 to 6 ps off their neighbours.
+``doc/model.rst`` gives the three causes that were found in the model deck and
+mended (merged breakpoints, short steps after each ring crossing, a time point
+at the end of each pump ramp) and the fitted divider delay. We then ran the
+model side alone against the transistor e(k) of the CI run of 75fba57 at each
+corner (its ``agree`` folders, copied, with the same header and netlist for
+the pump, detector and divider runs, and the ring cubic read again from its
+ring runs), at several maximum steps. Each cell is peak_error_pct,
+residual_error_pct; the model's own peak and e(40) are in ps.
 
-.. list-table:: peak_error_pct, residual_error_pct against the model's maximum step (2026-12-23)
+.. list-table:: Model side against the transistors of the CI run of 75fba57 (2026-12-23)
    :header-rows: 1
 
    * - Corner (transistor peak, e(40))
-     - 50 ps
      - 10 ps
      - 5 ps
-     - 3 ps
+     - 2 ps
+     - 1 ps
    * - tt (1.574, 1.574 ps)
-     - 12.78, 11.81
-     - 5.42, 12.71
-     - 8.80, 4.56
-     - 21.09, 19.99
+     - 6.54, 7.69 (1.677, 1.453)
+     - 15.00, 9.57 (1.810, 1.725)
+     - 19.98, 17.10 (1.889, 1.844)
+     - 24.47, 20.19 (1.960, 1.892)
    * - ss (2.525, 2.525 ps)
-     - 0.97, 3.94
-     - 1.55, 12.48
-     - 4.18, 1.33
-     - 6.59, 0.78
+     - 5.56, 0.81 (2.665, 2.545)
+     - 6.77, 0.31 (2.695, 2.517)
+     - 8.59, 1.89 (2.741, 2.572)
+     - 9.65, 2.23 (2.768, 2.581)
    * - ff (1.975, 1.873 ps)
-     - 20.50, 20.22
-     - 21.01, 23.23
-     - 14.37, 10.07
-     - 0.73, 1.32
+     - 18.23, 18.75 (1.615, 1.522)
+     - 10.67, 5.80 (1.765, 1.764)
+     - 6.52, 1.60 (1.847, 1.843)
+     - 3.11, 0.95 (1.914, 1.891)
 
-The model's figures are not converged in its step. Between 50 and 3 ps its
-tail at ff rose by 0.4 ps, about the gap that the transistors held above the
-model in the runs above, while at tt it rose past the transistors. At 2, 3
-and 5 ps single divided edges of the model land 2 to 6 ps off their
-neighbours (tt at 2 ps, k = 27, and at 3 ps, k = 35; ss at 3 ps, k = 42, and
-at 5 ps, k = 6; ff at 3 ps, k = 38), the same kind of event as the time
-reversals that d_cosim reports. The agreement's model runs now step at 5 ps
-(``lockrun.AGREE_STEP``), where no such edge fell on the peak or on e(40) in
-these runs, and every other model run keeps 50 ps. This is a setting chosen
-from the table, not a converged result, so the step error and the stray edges
-stay listed in ``signoff/pending`` (agree-model-step).
+No stray edge is left: e(k) is smooth at every step. The figures are still
+not converged. At 10 ps and above they agree with 50 ps to 0.01 ps, they jump
+by about 0.25 ps between 10 and 5 ps, and below 5 ps the model's tail still
+rises by about 0.05 ps at each halving of the step, at every corner. The
+difference between steps grows after k = 30, and the plain runs alone settle
+to a static phase error of -0.83 ps at 50 ps, -1.11 ps at 5 ps and -1.27 ps
+at 1 ps (tt), with vctrl differing by up to 6 uV, so the drift is a charge or
+frequency error in the quiet part of each cycle that we have not found. A
+tighter reltol (1e-5) and gear integration moved nothing.
+
+As the step shrinks the model's tail moves toward the transistors at ff and
+away from them at tt, where at 1 ps it misses both 20 % rows. The transistors'
+e(k) now lies up to 1.1 ps below the model's from k = 10 to 30 at tt and ss,
+and crosses it at ff, so the 0.4 to 0.5 ps offset of the earlier pump is gone
+and a new difference in the loop's early response took its place; its cause
+was not traced. The bench keeps 5 ps (``lockrun.AGREE_STEP``), which is a
+setting, not a converged result, so agree-model-step stays listed in
+``signoff/pending``.
+
+Since then the model's ring takes its short steps only at the crossings that
+can launch a divided edge (``doc/model.rst``). On the same transistor e(k) at
+5 ps this left tt and ss unchanged and gave 11.22, 6.36 (1.754, 1.754 ps) at
+ff, a change of 0.01 ps in the model's e(k).
+
+We then looked for the early difference on the benches. In the first 20
+cycles the model pulls in faster than the transistors at every corner, by up
+to 1.2 ps at tt and ss, as a loop with about 10 % more gain would.
+
+The detector and pump of the CI run of 75fba57 at tt (code 2, the fit's
+drivers) ran in two set-ups. With vctrl held at the 0.383 V preset, six
+cycles at -16.5 ps pin offset were followed by 34 at +3.5 ps. With vctrl free
+on ``spice/lpf.sp`` (gear, chgtol = 1e-16 C), 30 cycles near zero offset were
+followed by 40 at +19.8 ps, against a run that stayed near zero, and the
+charge per cycle was read from C1 and C2. Neither showed any memory of the
+step: the charge stood within 0.8 % from the first cycle after it to the
+40th, while the balance loop's vbp moved by 24 µV. The balance loop therefore
+plays no part. What differs is the pump's gain near zero on the down side.
+Between +3.5 and +23.5 ps the charge fell by 10.8 µA per unit phase error
+with vctrl held and by 10.9 µA with vctrl free, whereas the fit, a straight
+line through -16.5, +23.5 and +103.5 ps, gives 12.03 µA, and from +23.5 to
++103.5 ps the slope is 12.24 µA. The 20 ps step works on the down side
+between 20 ps and zero, so the model pulled in about 10 % faster there. The
+runs took 379 s and twice 700 s of CPU (2026-12-23, scripts outside the
+tree).
+
+With the model's down current scaled by 0.902 (10.85 / 12.03) and nothing
+else changed, the model side at 5 ps followed the transistors' e(k) within
+0.11 ps up to k = 33 at tt, where it had been up to 1.2 ps off, and the
+figures became tt 18.22, 16.11, ss 2.36, 2.58 and ff 0.17, 0.43 (peak_error_pct,
+residual_error_pct). At tt the tail past k = 33 then ends 0.36 ps above the
+transistors at k = 45, which is the step-dependent drift described above.
+The scale was read at tt and applied at every corner, so this is a trial,
+not a fit. The cause is in the pump fit's offsets (``fit.PFD_OFFSETS`` in
+``mbatspc/fit.py``, used by ``lockrun.pump_fit``): they should include the
+offsets of the step (0 to ±20 ps) and fit each side's gain there, so that
+each corner's model carries the gain that its step actually sees.
 
 Results
 -------

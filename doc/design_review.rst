@@ -354,8 +354,8 @@ Review of the signed-off loop
 A review of the signed-off loop read the landed netlists and ran the project's
 own benches with the mismatch draws kept on one group of devices at a time.
 The rows below are the ones that the pump and divider work answers. The
-other findings of that review (mode changes, the model, the main job) are not
-mended yet.
+other findings of that review (mode changes, the model, the main job) follow
+in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -417,6 +417,134 @@ mended yet.
        a unit tied straight to vctrl, outside the steering pairs and dump.
      - ``pump.balance_offset_shift_pct`` printed by the pump bench at every
        corner, with the loop's margin in the own row pump_balance_margin.
+
+Mode changes, the model and the main job
+----------------------------------------
+
+The rest of that review's findings are answered here. The logic cases are those
+of ``python3 benches/logic.py --jobs 1`` (2026-12-23, 30 cases, no miss), and
+every one of the new cases fails on the controller of commit ef60b84.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P3
+     - Lock at N = 10, N = 14 written 285 reference cycles after the search
+       starts. The old search's done landed in the first cycle of the new
+       search, the trim ran under it, D read 31, the code was 15 and
+       ``cal_fail`` stayed high in lock.
+     - Serious
+     - The sequencer raises a run level of its own for the search and the
+       trim, drops it on every restart, and takes done only in the state
+       that raised it. A low run clears the block (``rtl/sequencer.sv``,
+       ``rtl/band_search.sv``, ``rtl/pump_trim.sv``).
+     - Logic cases ``restart_sweep`` (85 write times over the search and
+       the trim), ``restart_sweep_manual_band`` (53 over the trim) and
+       ``restart_stale_search_done`` (the case above).
+   * - P4
+     - Lock at N = 10, CONTROL = 0x00 and 0x01 5 µs later. The sequencer
+       stayed in RUN, released at 0.200 V with no lock and ``cal_fail`` set.
+     - Serious
+     - A low enable holds the sequencer in the bias wait with its timer
+       cleared, the rise runs a whole bias wait, and a release that has not
+       locked in 2000 cycles starts calibration again.
+     - Logic cases ``enable_in_lock``, ``enable_sweep`` (46 points in lock,
+       the search and the trim) and ``run_without_lock``.
+   * - P6
+     - ``pfd_en``, ``cal`` and the presets were decoded from a binary state,
+       the trim code fell to 0 at release, and the monitor's arm survived a
+       loss of lock.
+     - Minor
+     - Every analog control leaves a flop loaded from the next state, ``icp``
+       loads once when the trim is taken, and the monitor is disarmed when
+       the released state is left.
+     - A checker in every Icarus case counts each control's changes per
+       sequence step, ``monitor_quiet_relock``, and a check in
+       ``tests/rtl/run_checks.sh`` that every bit of the ten analog control
+       ports is driven by a flop in the synthesised netlist.
+   * - P7
+     - At ss the RTL chose code 4 at N = 10 and 8 at N = 18 in its lock
+       runs, while the bandwidth and peaking runs took 5 and 7 from the
+       Python trim rule.
+     - Minor
+     - The bandwidth and peaking runs wait for the lock run at the same
+       ratio and corner and take the band and code that the RTL held at its
+       lock flag. The trim rule's code is printed beside it for comparison.
+     - bw_min_mhz, bw_max_mhz and peaking_db, printed by the model bench
+       with their band and code.
+   * - P8
+     - The model's divider delay was a constant 93 ps, and d_cosim reported
+       time reversals (up to 9.2 ps in the lock runs, 863 up to 33.1 ps in
+       the fractional run).
+     - Minor
+     - The fit measures the divider's delay on its transistor netlist at the
+       corner (127.0, 180.9 and 90.6 ps at tt, ss and ff) and sets it on the
+       model's retiming flop. The controller's outputs leave d_cosim 60 ps after
+       their clock edge, above the model's 50 ps largest step, so ngspice
+       never has to back up past a point that Icarus has passed, and any
+       reversal now fails the run. Paired runs with the old 10 ps delay gave
+       the same band, code and flags and lock times within 0.05 ns
+       (``doc/model.rst``).
+     - The model bench, which prints the fitted delay and every run's
+       reversals.
+   * - P9
+     - The transistors' e(k) sat 0.4 to 0.5 ps above the model's from k = 30
+       to 60, and the ff residual read 18.6 % against the 20 % row.
+     - Minor
+     - Traced, not yet in the model. The old offset is gone
+       with the balanced pump, and the transistors now pull in about 10 %
+       slower than the model from k = 10 to 30, because the pump's down gain
+       between 0 and 20 ps of phase error (10.8 to 10.9 µA per unit) lies
+       below the fit's straight line through -16.5 to 103.5 ps (12.03 µA).
+       The pump fit is still to take offsets inside that range. The ff
+       residual now reads 6.4 % at the agreement's 5 ps step.
+     - agree at every corner, and the model-side step sweep in
+       ``doc/agreement.rst``.
+   * - P10
+     - The gated prescaler of the comparison kept the merged design's first
+       flip-flop with its extra inverter.
+     - Minor
+     - The reference is now two of the product's plain flip-flops, with the
+       same devices, and two NAND2 gates in front of the first. The merged
+       design is faster by 9.4, 8.9 and 9.2 % at tt, ss and ff (15.25
+       against 13.94 GHz at tt, ``python3 benches/prescaler_compare.py
+       --corners tt ss ff --jobs 1``, 2026-12-23).
+     - ``make prescaler-compare`` and ``doc/prescaler_compare.csv``.
+   * - P11
+     - The datasheet said "met on the schematic" for rows made by the model.
+     - Minor
+     - Each row's source comes from the bench that makes it in
+       ``signoff/mbatspc.toml`` (model, model with the RTL, schematic or
+       routed layout), through one table in ``mbatspc/datasheet.py``.
+     - ``tests/test_datasheet.py`` checks one row of each kind and fails on
+       a bench missing from the table.
+   * - P12
+     - ``make`` printed no verdict, marked no phase of the sequence, clipped
+       the phase error silently, rewrote a tracked plot, and the install
+       script stopped for tools that only the tests need.
+     - Minor
+     - ``make`` prints the lock time against the 15 µs limit with its
+       verdict, the band, the trim code and the lock point, and writes only
+       under ``build/``. Committed plots change only through ``make
+       doc-plots``. ``.ci/install`` checks the tools of its target, and the
+       README lists every tool and how to run another ratio or corner.
+     - ``tests/test_main_job.py``, and ``bash .ci/install && make`` on a
+       fresh clone.
+   * - P13
+     - CI took 5091 s of wall time for 31,890 s of bench CPU on 8 cores.
+     - Minor
+     - Not met. KLU in the whole-top and divider
+       transients, the power bench's shorter window and benches started
+       longest first save about 910 s of bench CPU, measured bench by bench
+       (``doc/run_time.rst``), against the roughly 15,000 s that a run under
+       an hour needs. Listed in ``signoff/pending`` as ci-time.
+     - The CI wall time recorded in ``doc/run_time.rst``.
 
 Fractional mode
 ---------------

@@ -60,16 +60,34 @@ which follows the S shape of the transistor ring over the 0.20 to 0.50 V
 window, and which continues as a straight line with the end slope outside it.
 The ring integrates its phase φ in cycles (dφ/dt = f) and drives
 ckp = VDD/2 (1 + tanh(3 sin 2πφ)), so its rising crossings sit exactly at whole
-cycles. The band bits, en and a frequency offset are inputs.
+cycles. The band bits, en, a frequency offset and fine (below) are inputs.
 
 An adc_bridge moves an edge to the first time point past the threshold, so the
 ring bounds its own time step with ``$bound_step``. A step that would pass a
-rising crossing ends 0.05 ps beyond it, and the next step is free to be long
-again. Every other step is at most a fifth of a period. This costs about one
-extra time point a cycle, where a fine step throughout would cost thousands.
-An approach that ended the step 0.01 ps beyond the crossing sometimes landed
-just short, and ngspice then doubled the step over the crossing (4 ps of
-error on one edge in about a thousand).
+rising crossing ends 0.05 ps beyond it, and the steps stay short until 0.4 ps
+past the crossing, doubling from 0.05 ps, while the divider's terminal count
+(tc) is high. Every other step is at most a fifth of a period. The short steps
+after the crossing are needed because ngspice takes the bound from the phase
+before Newton's last update, which can lie a
+few hundredths of a picosecond past a crossing that the accepted point has not
+reached (the phase node, at hundreds of cycles, converges only to reltol of its
+value). With the bound free again from there, single edges landed up to a
+whole maximum step late (2.96 ps at a 3 ps step, about once in 50 cycles).
+Ending the step 0.25 ps past the crossing instead did not remove them.
+
+Because ngspice lets a step grow by at most a factor of two, each step then
+takes about ten more points to grow back. With the short steps after every
+crossing, the N = 18 lock run at tt took 4.25 million accepted points and
+486 s of CPU, against 0.43 million points and 63 s for the deck of commit
+ef60b84. Only the crossing that makes the prescaler's output rise while tc is
+high can launch a divided edge, and a late edge anywhere else moves only the
+prescaler's internal state, a fifth of a period at most. The ring therefore
+takes the short steps only while its input ``fine`` (tc through a bridge) is
+high, three or four crossings in each divided cycle. That run then took 158 s
+of CPU with the same figures, and the known-answer test gave the same edge
+errors with 2.2 (N = 10) and 3.0 (N = 18) times fewer time points (one run
+each, 2026-12-23). The agreement figures at a 5 ps step stayed the same at tt
+and ss and moved by 0.01 ps at ff (``doc/agreement.rst``).
 
 Divider and detector
 ~~~~~~~~~~~~~~~~~~~~
@@ -81,14 +99,22 @@ swallow counter loads S at the same edge and holds mc high until it reaches
 0, so each divided period holds S cycles of 4 and P - S cycles of 3. P and S
 come from the controller (or the fixed codes) and only act at the terminal
 count. The divided output is the terminal count retimed on the prescaler's
-output. Every gate has its delay set, and the crossing to div_out takes 93 ps.
-That is longer than the transistor divider needs, and it is chosen so that the
-reference edge and the events that follow it never fall next to the ring
-crossing that makes the divided edge.
+output. Every gate has its delay set, and the retiming flop's clock delay
+makes the time from the ring's crossing to div_out equal to the delay that the
+fit measures on the transistor divider (below).
 
 The detector's flip-flops clear through an AND gate whose delay, with the
 flip-flops' own 3 ps, equals the reset width measured on the transistor PFD.
-pfd_en low holds both cleared.
+pfd_en low holds both cleared. Each of up and dn also drives a buffer of the
+bridge's 1 ps into a bridge of its own, so that a time point falls at the end
+of every pump ramp. Without it the step after a ramp's start covered the ramp
+(3.6 ps at a 50 ps maximum step), and trap spread the current's fall over that
+step, a charge error that moved with the step.
+
+Breakpoints closer than 1 fs are merged (``minbreak``). The agreement runs
+place each reference edge on a divided edge, and two breakpoints a few
+zeptoseconds apart stopped the run with "timestep too small" at a 5 ps
+maximum step (tt and ff, 2026-12-23).
 
 Pump and filter
 ~~~~~~~~~~~~~~~
@@ -112,8 +138,20 @@ Controller
 input vector of 16 bits and two output vectors. ``d_cosim`` with Icarus hung at
 the first time step on any port wider than 32 bits, so the 34 outputs are split
 as ``out[31:0]`` and ``more[1:0]`` (ref_lost and mon_flag). ``d_cosim`` lists
-each vector most significant bit first, and its output delay is 10 ps (the
-default is 1 ns).
+each vector most significant bit first.
+
+Every controller output changes 60 ps after the input event that causes it
+(``model.COSIM_DELAY``, the ``delay`` of ``d_cosim``), and a run with the RTL
+must keep its maximum step below that. The reason is the way ``d_cosim``
+keeps Icarus in step with ngspice. Icarus runs only when ngspice has accepted
+a time point, and it runs up to that point. If Icarus changes an output more
+than the delay before it, ``d_cosim`` rejects the point and asks for one a
+third of the delay past the output. When ngspice rejected that shorter step as
+well (truncation error or the ring's step bound), it went on from a time
+before the output, which Icarus had already passed, and ``d_cosim`` logged a
+time reversal. With the delay above the largest step, every output lies
+within the delay of the accepted point, so it is sent at once and no step is
+cut back. A run now fails on any reversal.
 
 Fit
 ---
@@ -145,11 +183,19 @@ the fit that ``model.run`` takes.
    * - Filter branch
      - AC at 100 MHz into vctrl
      - R plus the series switch, used by the s-domain check
+   * - Divider delay
+     - the divider bench's circuit (ring output stage, prescaler, counters, PFD load) at N = 10 and 2.5 GHz, 46 input periods
+     - ckp rise to the dout rise that it launches through pout, set on the model's retiming flop
 
-The bench then takes, for each ratio, the band whose frequency at vmid lies
-nearest N x 250 MHz, and the trim code from the trim rule applied to that
-band's fitted curve (D = 512 (f(vhi) - f(vlo)) / (N x 250 MHz), the code that
-brings (10 + code) D nearest 1044).
+The divider delay run takes 24 to 34 s of CPU (127.0 ps at tt and 180.9 ps
+at ss on the netlist of the CI run of 75fba57, 2026-12-23), and it runs beside
+the ring runs.
+
+For the bandwidth and peaking runs the bench takes the band and pump code that
+the RTL held at its lock flag in the same corner's lock run at that ratio, and
+prints them with the row. The trim rule on the fitted curve (D = 512 (f(vhi) -
+f(vlo)) / (N x 250 MHz), the code that brings (10 + code) D nearest 1044) is
+printed beside it for comparison only, since it uses an unrounded count.
 
 Known-answer test
 -----------------
@@ -157,9 +203,9 @@ Known-answer test
 ``tests/test_model.py`` runs the model with the detector off, vctrl held at
 vmid in band 8 of the example fit and a start phase of 0.3 cycle, for 300 ns at
 N = 10 and N = 18. Every divided edge must lie within 0.1 ps of
-(k - 0.3) / f + 93 ps, where f comes from the same cubic in Python, and
-consecutive edges must be exactly N cycles apart. Every edge lands 0.050 to
-0.071 ps late at both ratios (108 and 60 edges, run on 2026-12-22). The same file checks the reference's frequency changes, stops and
+(k - 0.3) / f + 93 ps (the example fit's divider delay), where f comes from the same cubic in Python, and
+consecutive edges must be exactly N cycles apart. Every edge lands 0.000 to
+0.021 ps late at both ratios (108 and 60 edges, run on 2026-12-23). The same file checks the reference's frequency changes, stops and
 phase steps, the placement of register writes, and that a missing or garbled
 event table fails.
 
@@ -245,11 +291,11 @@ switch).
 
 .. image:: plots/model_lock_tt.png
 
-The plot shows the N = 18 lock run of that bench run: band search from band 8,
-the gain counts at vlo and vhi, release from vmid near 6.9 µs and the lock flag
-at 12.07 µs. ``python3 benches/model.py --lock-plot`` makes the same plot from
-a fresh fit and run at tt, with its table in
-``build/run/model/tt/model_lock_tt.csv``.
+The plot shows an N = 18 lock run at tt: band search from band 8, the gain
+counts at vlo and vhi, release from vmid near 6.9 µs and the lock flag at
+12.07 µs. The main job (``make``) makes the same plot from a fresh fit and run,
+as ``build/plots/model_lock_tt_n18.png`` with its table beside it, and ``make
+doc-plots DOC_PLOTS=model-lock`` writes this copy.
 
 Lock is set by the lock flag in every case. The phase error is within 20 ps
 from 9.3 to 9.5 µs after reset release. The monitor flagged the 2 % error
@@ -266,10 +312,54 @@ ideal R, C1 and C2 in place of ``spice/lpf.sp`` overshot a 20 ps step by
 1.90 ps in the s-domain, so the filter's switches account for most of the
 difference in damping. The rest was not traced.
 
-The RTL under ``d_cosim`` reported 5 (N = 18) and 2 (N = 17) time reversals of
-at most 24 ps right after release, where ngspice backs up an analog step that
-Icarus has already passed. Each delays one controller input by that much.
-``mbatspc/model.py`` fails a run with a reversal over 50 ps.
+With the former 10 ps delay the RTL under ``d_cosim`` logged time
+reversals. They fell on reference edges at which the controller changes an
+output while no breakpoint holds a time point there: rises during the
+calibration, when the detector is held off, and falls in fractional mode,
+where P and S change on every falling edge. We ran paired runs that differ
+only in the delay (10 or 60 ps), each deck run by itself with ngspice at tt
+on 2026-12-23, with the fit of a model bench run at tt of that day and a
+127.0 ps divider delay. The lock runs are the bench's N = 18 run, the
+fractional run is ``fractional.run`` at N = 14.25. The model deck of commit
+ef60b84 (before the ring's short steps) was run with the RTL of that commit
+(lock) and with the present RTL (fractional), and the deck with short steps
+after every crossing with the present RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Reversals at 10 ps, at 60 ps
+     - Figures at 10 ps
+     - Figures at 60 ps
+   * - Lock, N = 18, deck and RTL of ef60b84
+     - 5 (at most 23.8 ps), 0
+     - lock 12.06601 µs, settled 9.238 µs, band 11, code 3
+     - lock 12.06606 µs, settled 9.234 µs, band 11, code 3
+   * - Fractional, deck of ef60b84
+     - 466 (at most 33.3 ps), 0
+     - lock 12.06601 µs, rms error 1.2240 ps, peak 2.533 ps
+     - lock 12.06606 µs, rms error 1.2236 ps, peak 2.528 ps
+   * - Lock, N = 18, short steps at every crossing
+     - 0, 0
+     - lock 12.06601 µs, settled 9.198 µs, band 11, code 3
+     - lock 12.06606 µs, settled 9.194 µs, band 11, code 3
+   * - Fractional, short steps at every crossing
+     - 0, 0
+     - lock 12.06601 µs, rms error 1.22469 ps, peak 2.5375 ps
+     - lock 12.06606 µs, rms error 1.22469 ps, peak 2.5375 ps
+
+In every pair the band, the code, pfd_en and the lock flag agree, apart from
+the 50 ps of extra delay, and no run raised mon_flag, ref_lost or cal_fail.
+The fractional runs agree in frac_wrong_cycles (0), the ratio range (12 to
+17), band 8 and code 2, and their frequency error is below 1e-4 ppm. The
+settling instant of the ef60b84 lock pair moved by one reference cycle,
+which the lock flag, 2.8 µs later, hides. The deck with short steps after
+every crossing logged no reversal at 10 ps either, but that rests on how
+ngspice happens to choose its steps, while the 60 ps delay removes the cause.
+The present deck (short steps only while tc is high) gave the same lock and
+fractional figures at 60 ps to the digits above, with no reversal, in 158 and
+185 s of CPU against 486 and 435 s.
 
 Run time
 --------

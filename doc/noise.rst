@@ -8,8 +8,9 @@ and add the results as a root sum of squares, since the sources are
 independent. ``mbatspc/noise.py`` holds it. ``budget(fit, entry, jobs, log)``
 takes the fit that the model bench already has and returns ``jitter_ps`` with
 one figure a source, and ``python3 -m mbatspc.noise --corner tt`` runs the fit
-itself, prints the same lines and draws ``doc/plots/phase_noise_tt.png``
-(``mbatspc/plot_noise.py``). The reference is taken as clean.
+itself, prints the same lines and draws ``build/plots/phase_noise_tt.png``
+(``mbatspc/plot_noise.py``), or the datasheet's copy in ``doc/plots`` through
+``make doc-plots DOC_PLOTS=noise``. The reference is taken as clean.
 
 Lock point and loop
 -------------------

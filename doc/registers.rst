@@ -124,18 +124,21 @@ cycle. Unused addresses read 0 and ignore writes.
      - CONTROL
      - [2:0], [3]
      - 0x1
-     - R/W. Bit 0 ``en``, bit 1 manual band, bit 2 manual trim. Writing 1 to
-       bit 3 restarts the sequence at the band search (reads 0)
+     - R/W. Bit 0 ``en``, bit 1 manual band, bit 2 manual trim. Every write
+       restarts the sequence, and bit 3 (reads 0) has no effect of its own.
+       While bit 0 is low the sequencer waits in the bias wait
    * - 0x2
      - BAND_MANUAL
      - [3:0]
      - 8
-     - R/W. Band used while CONTROL bit 1 is set; the band search is skipped
+     - R/W. Band used while CONTROL bit 1 is set, taken at the load step; the
+       band search is skipped
    * - 0x3
      - CODE_MANUAL
      - [3:0]
      - 5
-     - R/W. Pump code used while CONTROL bit 2 is set; the gain is still measured
+     - R/W. Pump code used while CONTROL bit 2 is set, taken when the trim
+       ends; the gain is still measured
    * - 0x4
      - STATUS
      - [5:0]
@@ -147,8 +150,9 @@ cycle. Unused addresses read 0 and ignore writes.
      - STATE
      - [3:0]
      - 0
-     - R. Sequencer state: 0 bias wait, 1 load N, 2 band search, 3 gain
-       measurement, 4 return to vmid, 5 released, 6 waiting for the reference
+     - R. Sequencer state: 0 bias wait (also while disabled), 1 load N, 2 band
+       search, 3 gain measurement, 4 return to vmid, 5 released, 6 waiting for
+       the reference
    * - 0x6
      - SETTING
      - [7:0]
@@ -214,14 +218,14 @@ FRACTION_HIGH and then 0x8E to RATIO.
 During calibration the modulator is held cleared and the divider runs at N
 rounded to the nearest integer (N + 1 when F is 0x8000 or more), so the band
 search and the gain measurement count at that ratio. The modulator starts at
-release. P and S are registered on the reference fall in fractional mode. In
+release. P and S leave flip-flops on the reference fall in both modes. In
 lock the counters load them at the divided rise, which the modulator moves by up
 to about 0.7 ns either side of the reference rise, so every change still comes
 more than a nanosecond from a load. In the pull-in after release a change can
 meet a load, and the counters may then take a mix of the old and the new P (for
 example 0 on a change from 0100 to 0011), which gives one long cycle in the
 pull-in. That case has not been run on transistors. With bit 7 clear, P and S
-are decoded from N as in integer mode and F is ignored.
+come from N alone and F is ignored.
 
 Two limits of the mode are still open (``signoff/pending``). Because the divided
 edge swings by about two oscillator periods every cycle, it crosses the pump's
@@ -281,10 +285,6 @@ fifth step).
      - 12.1 µs
      - ``lock`` high after five clean windows
 
-A write of RATIO during the bias wait only changes the N that the load step
-will take, and the bias wait runs on. A write of RATIO, or a restart, after
-the bias wait goes back to the load step at once, and so does a loss of lock.
-
 Band search
 ^^^^^^^^^^^
 
@@ -319,7 +319,7 @@ lies outside the band's reach, which is the two counts extrapolated by D/4 to
 0.20 and 0.50 V. The extrapolation takes vlo and vhi at their nominal 0.25 and
 0.45 V. The loop is released even then, so that a marginal case may still lock.
 ``cal_fail`` is also raised when lock has not come 2000 cycles (8 µs) after
-release. It is cleared when the next sequence starts at the load step.
+release, and the sequence then starts again at the load step.
 
 Lock detector
 ^^^^^^^^^^^^^
@@ -340,10 +340,11 @@ and decoded in the reference domain. The band search, the gain measurement and
 the lock detector all take differences of this one count at their own window
 edges. The monitor publishes its own difference over free-running 256-cycle
 windows, saturated at 511, in COUNT_LOW and COUNT_HIGH. It is armed by the
-first lock of a sequence, and from then on ``mon_flag`` shows whether the last
-window was 4 or more counts off 256. A write of N, a restart or a lost reference
-disarms it. During calibration the divided clock is far from the reference on
-purpose, so the flag is held low until lock.
+first lock after a release, and from then on ``mon_flag`` shows whether the
+last window was 4 or more counts off 256. It is disarmed whenever the sequencer
+leaves the released state, on a loss of lock as on any other restart, and the
+flag falls on the next cycle. During calibration the divided clock is far from
+the reference on purpose, so the flag stays low until the next lock.
 
 Watchdog
 ^^^^^^^^
@@ -355,12 +356,16 @@ samples a level at the same phase on every edge and would see no change. The
 flag clears after four changes have been seen again, which keeps it high long
 enough for the reference domain to notice.
 
-``ref_lost`` acts on the analog controls directly. It forces ``pfd_en`` low,
-``pre_mid`` high and the other presets low, whatever the sequencer's state,
-because with the reference gone the sequencer's clock has stopped. When the
-reference returns, the sequencer sees the synchronised flag, waits for it to
-fall, and starts again at the load step (or at the bias wait if reset released
-less than a bias wait earlier).
+``ref_lost`` acts on the analog controls directly, through the asynchronous
+clear of the ``pfd_en``, ``pre_lo`` and ``pre_hi`` flops and the asynchronous
+set of the ``pre_mid`` flop, whatever the sequencer's state, because with the
+reference gone the sequencer's clock has stopped. When the reference returns,
+the sequencer sees the synchronised flag two cycles later and parks in state
+6, which aborts a search or trim in progress. ``ref_lost`` falls only after
+four reference edges have reached the watchdog, so the parked flops' inputs
+already hold their parked values when it releases them. The sequencer then
+starts again at the load step (or at the bias wait if reset released less than
+a bias wait earlier).
 
 The watchdog is clocked by ``div_out``, so a divided clock that stops would
 freeze the flag in whatever state it had. The reference domain therefore
@@ -375,51 +380,187 @@ divided edge. Locked, ``div_out`` equals the reference. During the band search
 it would need N of 28 or more and a band near 0.97 GHz, which lies outside the
 ratios of 10 to 18 that the product uses.
 
+Restarts and the enable
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The sequence restarts at the load step on an accepted write of RATIO, on any
+write of CONTROL, on a loss of lock, and when a release has not locked within
+2000 cycles. A returning reference restarts it too, at the load step, or at the
+bias wait if the first bias wait had not ended. A write of FRACTION_LOW or
+FRACTION_HIGH reaches the divider only with the RATIO write that stages it, so
+it restarts through that write. During the bias wait a write only changes what
+the load step will take, and the bias wait runs on.
+
+The sequencer drives the band search and the trim with a run level of its own.
+It raises run on entering the search or the trim and lowers it when it takes
+their done or leaves the state for any other reason. A low run clears the
+block on the next edge, done is held only while run is high, and the sequencer
+takes done only in the state that raised run. A search or trim that a restart
+cut short can therefore never end the next one. Before this, a write of N three
+cycles before the end of a search let the old done land in the first cycle of
+the new search, and the trim then ran while the search went on under it.
+
+CONTROL bit 0 gates ``en``. While it is low the ring and the divider stop, the
+sequencer stays in the bias wait with its timer cleared, the loop is parked
+(``cal`` high, vctrl at vmid, ``pfd_en`` low) and the search and trim are held
+cleared. When it rises, a whole bias wait runs before the load step.
+
+The controls in each state are listed below. Each of them leaves a flip-flop
+loaded from the next state, with no gate after it, so none can glitch while
+the state changes, and ``icp`` changes once, when the trim is taken. The presets
+follow the trim's phases one cycle late, and the band follows the search's
+trials one cycle late, both inside the 8 settling cycles. ``en`` and
+``div_rst_n`` also carry ``rst_n`` itself through a gate, since they must rise
+at reset release with no reference edge. ``tests/rtl/run_checks.sh`` checks on
+the flattened Yosys netlist that every bit of ``pfd_en``, ``cal``, ``calb``, the
+presets, ``band``, ``icp``, ``p`` and ``s`` is driven by a flip-flop and by
+nothing else.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 14 10 14 10 18
+
+   * - State
+     - ``cal``
+     - ``pfd_en``
+     - Preset
+     - ``div_rst_n``
+     - ``band``
+     - ``icp``
+     - Leaves for
+   * - 0 bias wait
+     - 1
+     - 0
+     - mid
+     - 1
+     - held
+     - held
+     - 1 after 375 cycles with ``en`` high
+   * - 1 load N
+     - 1
+     - 0
+     - mid
+     - 0
+     - manual band taken at the end
+     - held
+     - 2, or 3 with a manual band, after 2 cycles
+   * - 2 band search
+     - 1
+     - 0
+     - mid
+     - 1
+     - trials, then the choice
+     - held
+     - 3 when its own search is done
+   * - 3 gain and trim
+     - 1
+     - 0
+     - lo, hi, then mid
+     - 1
+     - held
+     - new code at the end
+     - 4 when its own trim is done
+   * - 4 return to vmid
+     - 1
+     - 0
+     - mid
+     - 1
+     - held
+     - held
+     - 5 after 8 cycles
+   * - 5 released
+     - 0
+     - 1
+     - none
+     - 1
+     - held
+     - held
+     - 1 on a loss of lock or after 2000 cycles without lock
+   * - 6 waiting for the reference
+     - 1
+     - 0
+     - mid
+     - 1
+     - held
+     - held
+     - 1 (or 0) when ``ref_lost`` falls
+
+``cal_fail`` is set by a failed trim or by a release that times out, and the
+sequencer then calibrates again with the flag held. It is cleared by a write of
+RATIO or CONTROL and at the end of a bias wait, not by the sequencer's own
+retries, so a loop that never locks shows ``cal_fail`` steadily.
+
 Verification
 ------------
 
 The logic bench (``benches/logic.py``) runs each case from reset and checks
-itself. Cases that need the loop run on the behavioural model, with this RTL
-inside ngspice through d_cosim and Icarus. Cases that need ``div_out`` at a set
-phase, the register port, or only the calibration decisions run in Icarus on a
-behavioural plant (``tests/rtl/plant.sv``). Each case uses a band plan written
-for it rather than a fitted ring, so the bench has no corner. The nominal plan
-has 16 bands 8.5 % apart, each tuning 20 % of its centre over 0.20 to 0.50 V
-with an S-shaped curve.
+itself. Each case uses a band plan written for it rather than a fitted ring, so
+the bench has no corner. The nominal plan has 16 bands 8.5 % apart, each tuning
+20 % of its centre over 0.20 to 0.50 V with an S-shaped curve. A case runs on
+one of three loops:
 
-The figures below are from one run of the bench under ``signoff sim`` on
-2026-12-22, with two workers, which took 819 s.
+* the behavioural model, with this RTL inside ngspice through d_cosim and
+  Icarus, where the loop's own dynamics matter;
+* the Icarus plant (``tests/rtl/plant.sv``), which steps a pump, filter and ring
+  every 10 ps, for the calibration decisions and the lock near the window ends;
+* the Icarus ideal loop (``tests/rtl/ideal_plant.sv``), for the sequence, a
+  driven ``div_out`` and the register port. There vctrl is the preset's voltage,
+  and once released the loop counts as locked wherever the band reaches N times
+  the reference inside the window. It costs about a thirtieth of the plant,
+  which is what pays for the sweeps.
+
+Every Icarus case also runs a checker of the analog controls. It cuts the run
+into steps (a sequencer state, a trial of the search, a phase of the trim, or
+the time between two register writes) and fails the case when a control changes
+twice in one step, when a control pulses between two samples, when a preset is
+on outside the trim, or when a search or trim is taken before its full length
+(288 and 1040 cycles).
+
+The sweeps take their write times from one undisturbed sequence. Every cycle at
+which a step of the search or trim begins is taken with the three cycles either
+side (one for the enable sweep), together with a grid every 128 cycles, from the
+first cycle of the search (or of the trim, with a manual band) to the release.
+At every point the loop must lock again with the band and code of an
+undisturbed calibration, D within 2 of the expected count, no ``cal_fail`` and
+no ``mon_flag`` from the restart on. A case that fails is listed below as a
+miss and is not dropped.
+
+The results below are from ``python3 benches/logic.py --jobs 1`` run on
+2026-12-23 with one worker (30 cases, no miss, 639 s of CPU and 653 s of
+wall time), with the behavioural model of commit ef60b84. The checker of the
+analog controls found nothing in any Icarus case. Run the same way before
+these changes, the bench took 625 s of CPU for its 22 cases, and each of the
+eight new cases fails on that earlier controller.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 60
+   :widths: 38 14 48
 
    * - Case
      - Run on
      - Result
    * - Lock at N = 10, 14 and 18
      - model
-     - Lock 12.07 µs after reset release at N = 10 and 14, with 0.1 ps of
-       phase error when the flag rose. The trim's counts pass 512 in each
-       (546, 541 and 537 at vhi). The N = 18 run locked at 12.09 µs but is
-       failed, because ngspice printed d_cosim time-reversal errors
+     - Lock 12.07 µs after reset release at each N, with 0.1 to 0.2 ps of phase
+       error when the flag rose. Bands 3, 7 and 10 with codes 4, 4 and 5. The
+       trim's counts pass 512 at vhi (546, 541 and 537)
    * - No band reaches N = 18
      - model
-     - ``cal_fail`` at 6.93 µs with no lock, failed for the same d_cosim errors
+     - ``cal_fail`` at 6.91 µs with no lock
    * - Target at 0.47 V in band 15, and at 0.23 V in band 0
      - plant
-     - Lock with no ``cal_fail``
+     - Lock with no ``cal_fail`` (codes 5 and 3)
    * - Trim at its ends (D = 115 and 36)
      - plant
      - Codes 0 and 15
    * - ``div_out`` locked at four phase offsets, and at half the reference
-     - plant
+     - ideal loop, ``div_out`` driven
      - No ``ref_lost``
    * - Reference stopped high, and stopped low
-     - plant
+     - ideal loop, ``div_out`` driven
      - ``ref_lost`` after 140 and 138 ns, ``pfd_en`` low, ``pre_mid`` high
    * - ``div_out`` stopped while ``ref_lost`` is set
-     - plant
+     - ideal loop, ``div_out`` driven
      - Flag cleared
    * - Reference lost in lock and returned
      - model
@@ -431,17 +572,46 @@ The figures below are from one run of the bench under ``signoff sim`` on
      - model
      - Lock drops at once and returns 10.6 µs after the write
    * - Ratios 0, 8, 32, 41 and 255 written
-     - plant
+     - ideal loop
      - Refused, N and the sequence unchanged
    * - Monitor count read across window updates
-     - plant
+     - ideal loop, ``div_out`` driven
      - 40 reads of a count moving between 255 and 256, none torn
    * - Slow slip (band top 0.3 % short after a 0.5 % reference step)
      - model
      - Lock drops 3.2 µs after the step
+   * - Restart sweep: N = 18 written in lock at 14, then 14 again k cycles into the search or trim
+     - ideal loop
+     - 85 points from k = 1 to 1357, none missed
+   * - Restart sweep with band 7 manual: N = 14 written again k cycles into the trim
+     - ideal loop
+     - 53 points from k = 1 to 1067, none missed
+   * - Lock at 10, N = 14, and 14 again 286 cycles into the search, where the old done fell in the new search
+     - ideal loop
+     - Lock 11.6 µs after the second write with band 7 and code 4
+   * - Enable sweep: CONTROL = 0 in lock and k cycles into the search or trim, 1 again after 1 µs
+     - ideal loop
+     - 46 points, none missed. State 0 with the loop parked while low, a whole
+       bias wait after the rise, and lock
+   * - CONTROL = 0 in lock at N = 10, and 1 again after 5 µs
+     - ideal loop
+     - Lock 17.1 µs after the first write, band 3 and code 4
+   * - Band 7 and code 12 manual at N = 14, then the search again
+     - ideal loop
+     - Lock on band 7 with code 12, then on the search's band 7 with code 4 or
+       5
+   * - No band reaches N = 18, so every release times out
+     - ideal loop
+     - RUN left after 2000 cycles at both releases watched, ``cal_fail`` high
+       throughout
+   * - Reference 12 % up in lock at N = 10
+     - ideal loop
+     - Lock lost and back 10.3 µs after RUN was left, ``mon_flag`` low from
+       then on
 
 The Icarus reset test (``tests/rtl/reset_tb.sv``) found no unknown output.
 ``tests/rtl/run_checks.sh`` runs Verilator lint with ``-Wall`` (clean), Yosys
-synthesis (2814 cells), the reset test, a self-checking test of the modulator
-(seven fractions over 2^16 cycles) and a fractional lock on the Icarus plant, and
-fails on any error.
+synthesis (2846 cells on 2026-12-23), the check that the analog controls come
+straight from flip-flops, the reset test, a self-checking test of the modulator
+(seven fractions over 2^16 cycles), a fractional lock on the Icarus plant and
+the fraction's double buffer, and fails on any error.

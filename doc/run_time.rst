@@ -198,9 +198,10 @@ Before using it where the ring runs at 4.5 GHz we ran the power bench at tt
      - 393
 
 The frequency moves by 0.02 % and the power not at all, so the 2 ps step also
-serves at 4.5 GHz for frequency and power. The signed-off power row still runs
-at 1 ps. The two runs shared the machine with other jobs, so the times carry
-the load of that moment.
+serves at 4.5 GHz for frequency and power. The signed-off power row ran at
+1 ps until the cuts at the end of this page, and now runs at 2 ps. The two
+runs shared the machine with other jobs, so the times carry the load of that
+moment.
 
 Split lock, agreement and model runs
 ------------------------------------
@@ -606,3 +607,81 @@ pump bench runs at every corner, and the benches' CPU times add up to
      - 736 / 587
      - 
      - 
+
+Cutting the CI run toward 3600 s
+--------------------------------
+
+The run of 75fba57 spent 4454 s in the spec check on 33,120 s of bench CPU and
+779 s in the faults check. Each change below was measured on its own, on one
+bench or one of its decks at tt, with at most three ngspice runs of ours on the
+machine beside other jobs (2026-12-23). Figures were compared on the same
+deck run both ways.
+
+- **KLU in the whole-top transients.** ``top.deck`` (loop, power, lockc and
+  agree) now sets ``.options klu``. The loop bench's lock deck at tt took
+  1260.6 s of analysis with KLU against 1280.6 s with the default solver, at
+  108,295 time points either way, and its phase-error trace agreed within
+  0.0003 ps (lock_error_ps 11.1795 against 11.1797). The power deck at 1 ps
+  took 384.7 s against 419.1 s with the same figures to the printed digit and
+  nearly the same iterations (98,233 against 98,576), so part of that 8 % may
+  be the load. On long runs at 2 ps the saving is thus about 2 %, not the
+  6.5 % of the tool notes, most of which came from the operating point. A
+  whole loop bench with KLU (``python3 benches/loop.py --corner tt``) printed
+  lock_error_ps 11.179 (11.18 in the CI run of 75fba57) for 1612 s of CPU,
+  and the agree bench (``python3 benches/agree.py --corner tt --jobs 2``)
+  printed transistors_peak_ps and transistors_residual_ps 1.574, as in that CI
+  run, with 1170.6 and 1168.7 s of analysis for its two step runs and 2896 s
+  of CPU in all. The lockc bench (``python3 benches/lockc.py --corner tt
+  --jobs 2``) printed count_error 0 and sign_ok 1 for 1551 s of CPU, with
+  298 and 299 s of analysis for its offset runs. Its lock_error_ps read 3.833
+  against 3.828 in that CI run. That figure comes from the split settling run,
+  which KLU does not touch, and whose model files changed since.
+- **The power bench at 2 ps over 10 to 22 ns.** The ring is steady 6 ns
+  after the start, and on the same 32 ns runs the window of 10 to 22 ns read
+  total_mw 2.8485 against 2.8487 from 20 to 32 ns, at 1 ps and at 2 ps alike
+  (the 2 ps step is the one checked at 4.5 GHz above). ``python3
+  benches/power.py --corner tt`` went from 544 s of CPU (total_mw 2.8487,
+  fout_ghz 4.4974) to 276 s (total_mw 2.8485, fout_ghz 4.4963), its deck from
+  419.1 to 136.2 s of analysis.
+- **KLU in the divider decks.** The 5.5 GHz deck at tt (``python3
+  benches/divider.py --corner tt --frequencies 5.5 --no-ends``) took 192 s of
+  CPU against 200 s, with 34,456 time points either way, and the 2 GHz deck
+  267 s against 293 s, with 45,104 points against 45,105. Both passed 23 of
+  23 ratios with the same mc slack and the last divided edge within 1 fs.
+- **KLU in the noise budget's ring pair.** The clean ring run took 341 s
+  against 358 s and the kicked run 305 s against 318 s. Every kick's delay
+  moved by 1e-5 ps at most (largest 0.973 ps), so the jitter estimate does not
+  move. The .noise decks keep the default solver.
+- **Benches ordered by CPU time** in ``signoff/mbatspc.toml``, agree, model,
+  lockc and loop first, so that no long bench starts last. Whether signoff
+  starts benches in the file's order has not been checked, since the whole
+  CI was not run.
+
+Three cuts were tried and not taken. KLU gave the pump bench nothing: its
+match deck at tt (code 5) took 71.6 s against 70.7 s, and its balance deck
+124 s against 109 s. A divider maximum step of T/25 in place of T/50 at
+2 GHz cut 45,105 time points to 39,803 and saved 2 % (293 s against 287 s),
+because the charge tolerance of 1e-16 C sets the step on every edge.
+The bench stays at T/50. The pump's match decks let the balance settle
+60 ns before each pair of pulses. In the match waveforms of an earlier run,
+the idle current at ss still moved by 0.4 to 0.8 nA between 40 and 55 ns after
+a vctrl step, so the settling time was not shortened.
+
+Taken over the benches of the run of 75fba57, the power bench saves about
+270 s, KLU about 190 s on the whole-top runs (about 11,800 s of their
+analysis) and about 420 s on the three divider benches (6 % of 6970 s), and
+the ring pair about 30 s. That is about 910 s, which leaves the estimated bench
+CPU near 32,200 s, far above the 18,000 s that a 3600 s CI run on 8 cores
+needs.
+
+The model's own step changes (``doc/model.rst``) go the other way. The short
+steps after the ring crossings that can launch a divided edge, the time point
+at each pump ramp's end and the 60 ps d_cosim delay made every model run with
+the RTL about twice as long: the N = 18 lock run at tt took 158 s of CPU
+against 63 s before them. On full benches (2026-12-24, on a copy of the
+working tree beside other jobs) the logic bench took 1314 s of CPU against
+639 s on the earlier model (``python3 benches/logic.py --jobs 1``), and the
+model bench at ss 2652 s against 1600 s in the CI run of 75fba57 (``python3
+benches/model.py --corner ss --jobs 4``), with every row figure met. That
+adds about 4000 s to the estimate, so the next whole CI run is expected to
+take longer than the last, not shorter.

@@ -14,6 +14,34 @@ CONFIG = sim.ROOT / "signoff" / "mbatspc.toml"
 TARGET = sim.ROOT / "doc" / "datasheet.rst"
 CORNERS = ("tt", "ss", "ff")
 
+# What each bench's figures are measured on, by the bench that makes the row. The model bench
+# also holds the lock runs with the controller inside and the mismatch runs of the schematic PFD
+# and pump, so those figures are named on their own.
+SOURCES = {
+    "osc": "schematic",
+    "prescaler": "schematic",
+    "divider": "schematic",
+    "divider_ends": "schematic",
+    "divider_frac": "schematic",
+    "pump": "schematic",
+    "loop": "schematic",
+    "power": "schematic",
+    "lockc": "schematic",
+    "lockc.lock_error_ps": "model with the schematic PFD, pump and filter",
+    "agree": "model against the schematic",
+    "model": "model",
+    "model.lock_us": "model with the RTL",
+    "model.detect_us": "model with the RTL",
+    "model.false_flags": "model with the RTL",
+    "model.frac_lock_us": "model with the RTL",
+    "model.frac_error_ps": "model with the RTL",
+    "model.frac_wrong_cycles": "model with the RTL",
+    "model.static_phase_ps": "schematic",
+    "model.spur_dbc": "schematic",
+    "logic": "RTL",
+    "flow": "routed layout",
+}
+
 PINS = [
     ("ref", "in", "250 MHz reference, CMOS levels"),
     ("clk_out", "out", "2.5 to 4.5 GHz output from the buffer, 20 fF load"),
@@ -30,7 +58,8 @@ PINS = [
 PLOTS = [
     ("plots/tuning_tt.png", "Tuning curves of the 16 bands at tt (osc bench, schematic)"),
     ("plots/lock_tt.png", "Lock transient of the whole loop on transistors at tt (loop bench, schematic)"),
-    ("plots/model_lock_tt.png", "Lock from reset on the model at tt, band search and trim included (model with the RTL)"),
+    ("plots/model_lock_tt.png",
+     "Lock from reset on the model at tt, N = 18, with the start-up steps marked (model with the RTL)"),
     ("plots/phase_noise_tt.png", "Phase noise at 4.5 GHz by source at tt (noise budget, an estimate)"),
     ("plots/controller.png", "The routed controller (OpenROAD flow, asap7)"),
 ]
@@ -108,9 +137,27 @@ def section(text, title):
     raise DatasheetError(f"no section '{title}'")
 
 
-def source(row):
+def benches():
+    with open(CONFIG, "rb") as handle:
+        return {bench["name"] for bench in tomllib.load(handle).get("bench", [])}
+
+
+def about_source(row):
+    """The closing parenthesis of a row's about, where the configuration names its netlist."""
     found = re.findall(r"\(([^()]*)\)\s*$", row.get("about", ""))
     return found[-1] if found else ""
+
+
+def source(row, configured=None):
+    """What a row's figure is measured on, from the bench that makes it."""
+    configured = benches() if configured is None else configured
+    bench = row["figure"].split(".")[0]
+    if bench not in configured:
+        raise DatasheetError(f"row {row['name']}: no bench {bench} in {CONFIG.name}")
+    kind = SOURCES.get(row["figure"], SOURCES.get(bench))
+    if kind is None:
+        raise DatasheetError(f"row {row['name']}: bench {bench} has no source in mbatspc.datasheet.SOURCES")
+    return kind + (", an estimate" if "estimate" in about_source(row) else "")
 
 
 def limit_text(row):
@@ -132,7 +179,10 @@ def margin(row, value):
 
 
 def status_text(row, status):
-    words = row["printed"]
+    # signoff says "on the schematic" of every row whose bench holds cells, model rows too, so the
+    # netlist is dropped here and the From column names the source
+    words = re.sub(r"\s*\(stretch\)", "", row["printed"])
+    words = re.sub(r" on the [a-z ]+$", "", words)
     if status == "open":
         words += ", listed as pending"
     if row.get("stretch"):
@@ -145,6 +195,7 @@ def number(value):
 
 
 def results_table(all_rows, values, statuses, wire1):
+    configured = benches()
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 12 9 9 9 12 10 16 9", "",
              "   * - Row", "     - Limit", "     - tt", "     - ss", "     - ff", "     - Worst margin",
              "     - Margin at wire = 1", "     - From", "     - Status"]
@@ -156,7 +207,8 @@ def results_table(all_rows, values, statuses, wire1):
         cells = [name + (" (own)" if row["own"] else ""), limit_text(row)]
         cells += [number(present[corner]) if corner in present else "" for corner in CORNERS]
         cells += [f"{worst:+.4g}" if worst is not None else "not measured",
-                  f"{min(loose):+.4g}" if loose else "", source(row), status_text(row, statuses.get(name))]
+                  f"{min(loose):+.4g}" if loose else "", source(row, configured),
+                  status_text(row, statuses.get(name))]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     return "\n".join(lines)
@@ -171,11 +223,38 @@ def pending_rows(text):
     return found
 
 
-def comparison_table(path):
+def comparison_rows(path):
+    """(rows, the CSV's made-by line) of doc/prescaler_compare.csv."""
     with open(path, newline="") as handle:
-        entries = [entry for entry in csv.DictReader(line for line in handle if not line.startswith("#"))]
+        lines = handle.readlines()
+    made = [line[1:].strip() for line in lines if line.startswith("#")]
+    entries = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     if not entries:
         raise DatasheetError(f"{path}: no rows")
+    return entries, made[0] if made else ""
+
+
+def comparison_summary(entries):
+    """One sentence on the merged design's highest input against the reference's, corner by corner."""
+    found = {(entry["design"], entry["corner"]): entry for entry in entries}
+    corners = [entry["corner"] for entry in entries if entry["design"] == "merged"]
+    parts = []
+    for corner in corners:
+        if ("gated", corner) not in found:
+            raise DatasheetError(f"no gated row at {corner}")
+        merged = float(found[("merged", corner)]["fmax_ghz"])
+        gated = float(found[("gated", corner)]["fmax_ghz"])
+        parts.append(f"{100 * (merged / gated - 1):+.1f} % at {corner} ({merged:g} against {gated:g} GHz)")
+    if not parts:
+        raise DatasheetError("no merged rows in the comparison")
+    listed = parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
+    devices = (found[("merged", corners[0])]["device_count"], found[("gated", corners[0])]["device_count"])
+    return (f"Against the reference, the merged design's highest input is {listed}, with {devices[0]} "
+            f"devices against {devices[1]}.")
+
+
+def comparison_table(path):
+    entries, _ = comparison_rows(path)
     keys = list(entries[0].keys())
     lines = [".. list-table::", "   :header-rows: 1", ""]
     lines.append(f"   * - {keys[0]}")
@@ -225,11 +304,12 @@ def write(folder, run_name, comparison, intro_extra=""):
 
     out += ["", "Results", "-------", "",
             f"Every figure below comes from {run_name}, which ended ``SIGNOFF {verdict.upper()}``. "
-            "The limits are the specification's, and rows marked own are the project's. Each row says "
-            "whether its figure comes from the model, the schematic (transistor netlists with doubled wire "
-            "loads in place of layout, since no analog block is drawn) or the routed layout of the "
-            "controller. The worst margin is taken over the corners at which the row is set, and the "
-            "margin at wire = 1 is that of the same rows with the wire loads as estimated, from "
+            "The limits are the specification's, and rows marked own are the project's. The From column "
+            "names what the bench that makes the row measures: the schematic (transistor netlists with "
+            "doubled wire loads in place of layout, since no analog block is drawn), the behavioural model "
+            "fitted at the corner, the model with the controller's RTL inside, the RTL alone, or the routed "
+            "layout of the controller. The worst margin is taken over the corners at which the row is set, "
+            "and the margin at wire = 1 is that of the same rows with the wire loads as estimated, from "
             "``doc/margins.rst``, where it was run.", "",
             results_table(all_rows, values, statuses, wire1), ""]
 
@@ -254,12 +334,15 @@ def write(folder, run_name, comparison, intro_extra=""):
     out += ["", "Register map", "------------", "", section(registers, "Registers"), "",
             "Start-up sequence", "-----------------", "", section(registers, "Start-up sequence"), ""]
 
+    entries, made = comparison_rows(comparison)
     out += ["Merged and gated-feedback prescalers", "------------------------------------", "",
-            "The product's 3/4 prescaler merges its modulus gate into the first flip-flop. A gated-feedback "
-            "3/4 prescaler of the same devices, with the gate in the feedback path "
-            "(``benches/prescaler_gated.sp``), is measured by the same prescaler bench with the same sweep "
-            f"and loads (``make prescaler-compare``, every corner). The figures are from "
-            f"``{Path(comparison).resolve().relative_to(sim.ROOT)}``:", "", comparison_table(comparison), ""]
+            "The product's 3/4 prescaler merges its modulus gate into the first flip-flop. The reference "
+            "(``benches/prescaler_gated.sp``) is two plain TSPC flip-flops, each a copy of the product's "
+            "second flip-flop with the same devices and sizes, with two NAND2 gates in front of the first. "
+            "Both are measured by the same prescaler bench with the same sweep and loads. The figures are "
+            f"from ``{Path(comparison).resolve().relative_to(sim.ROOT)}``, which ``make prescaler-compare`` "
+            f"generates ({made or 'no made-by line'}). " + comparison_summary(entries), "",
+            comparison_table(comparison), ""]
 
     out += ["Plots", "-----", ""]
     for image, caption in PLOTS:

@@ -293,6 +293,74 @@ Vprehi pre_hi 0 0
                 offsets=offsets.tolist(), charges=charges.tolist())
 
 
+def divider_delay(header, netlist, folder, vdd, ratio=10):
+    """Time from a rise of ckp to the rise of dout that it launches, on the divider bench's circuit.
+
+    The ring's node p4 drives the ring's own output stage through 2 kOhm, as in the divider
+    bench, at ratio x 250 MHz with dout loaded by the PFD. The delay is read on the last two
+    divided edges of a short run, through the pout edge between."""
+    period = 1 / (ratio * FREF)
+    edge = min(50e-12, period / 4)
+    program, swallow = divmod(ratio, 3)
+    bits = [(program >> k) & 1 for k in range(4)] + [(swallow >> k) & 1 for k in range(2)]
+    names = ["p0", "p1", "p2", "p3", "s0", "s1"]
+    release = 1e-9
+    stop = release + (4 * ratio + 6) * period
+    sources = "\n".join(f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in zip(names, bits))
+    signals = ["v(ck)", "v(xdut.pout)", "v(dout)"]
+    deck = Path(folder) / "fit_divider.sp"
+    deck.write_text(f"""* divider delay for the model fit
+.include {header}
+.include {netlist}
+.include {sim.ROOT / 'spice' / 'divider.sp'}
+* gear and chgtol near the node charges, as in the divider bench
+.options method=gear chgtol=1e-16
+{ring.output_stage(Path(netlist).read_text())}
+Vdiv vddd 0 {{vdd}}
+Vbench vddb 0 {{vdd}}
+Vck cksrc 0 pulse(0 {{vdd}} 100p {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})
+Rsrc cksrc p4 {{2000*rscale}}
+Cw_p4 p4 0 {{0.15f*wire}}
+xout p4 ck vddb 0 ring_out
+Cw_ck ck 0 {{1f*wire}}
+Vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})
+{sources}
+xdut ck p0 p1 p2 p3 s0 s1 rst_n dout vddd 0 divider
+xpfd ref dout en up upb dn dnb vddb 0 pfd
+Vref ref 0 0
+Ven en 0 0
+Cw_dout dout 0 {{1f*wire}}
+.tran {min(period / 200, 1e-12):.3e} {stop:.6e} 0 {period / 50:.3e} uic
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata fit_divider.txt {' '.join(signals)}
+.endc
+.end
+""")
+    sim.ngspice(deck, folder)
+    from .measure import crossings
+    from .waves import read_waves
+    waves = read_waves(Path(folder) / "fit_divider.txt", signals)
+    t = waves["time"]
+    ck, pout, dout = (crossings(t, waves[name], vdd / 2, "rise", 0.3 * vdd) for name in signals)
+    dout = dout[dout > release]
+    if dout.size < 3:
+        raise FitError(f"divider delay run: {dout.size} divided edges after release")
+    delays = []
+    for rise in dout[-2:]:
+        launch = pout[pout < rise]
+        source = ck[ck < launch[-1]] if launch.size else ck[:0]
+        if not source.size:
+            raise FitError("divider delay run: no pout or ck edge before a divided edge")
+        delays.append(rise - source[-1])
+    if abs(delays[0] - delays[1]) > 1e-12 or not 0 < delays[1] < 2 * period:
+        raise FitError(f"divider delay run: delays {[d * 1e12 for d in delays]} ps")
+    return float(delays[1])
+
+
 def measure(corner_name=None, jobs=3, log=print):
     """Every block run the model needs at one corner, and the fit made from them.
 
@@ -307,6 +375,7 @@ def measure(corner_name=None, jobs=3, log=print):
 
     with ThreadPoolExecutor(2) as side:
         pump_job = side.submit(pump_static, header, netlist, folder, vdd)
+        divider = side.submit(divider_delay, header, netlist, folder, vdd)
         rows = ring_runs(entry["name"], jobs)
         sweep, currents, taps, preset, branch = pump_job.result()
     coefficients, residual = fit_ring(rows)
@@ -341,6 +410,8 @@ def measure(corner_name=None, jobs=3, log=print):
         "filter_ohm": branch,
         "filter": filter_values(Path(netlist).read_text()),
     }
+    fit["divider"] = {"delay": divider.result()}
+    log(f"# divider delay {fit['divider']['delay'] * 1e12:.1f} ps from ckp to dout at N = 10")
     model.check_fit(fit)
     report = dict(rows=rows, residual=residual, static_up=static_up, static_dn=static_dn, pulse=pulse,
                   taps=taps, preset_ohm=preset)

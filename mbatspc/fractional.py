@@ -172,10 +172,7 @@ def run(fit, entry, ratio=RATIO, tstop=LOCK_STOP, name=None, log=print):
         raise FractionalError(f"fit of corner {fit.get('corner')} run at corner {entry['name']}")
     result = model.run(fit, "rtl", tstop, rst_release=RELEASE, writes=register_writes(ratio),
                        name=name or f"frac{ratio:g}".replace(".", "p"))
-    figures = lock_figures(result, ratio, log)
-    if result.reversals:
-        log(f"# {len(result.reversals)} d_cosim time reversals, the largest {max(result.reversals) * 1e12:.1f} ps")
-    return figures
+    return lock_figures(result, ratio, log)
 
 
 # quantisation noise

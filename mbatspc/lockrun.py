@@ -26,8 +26,8 @@ SETTLE_CYCLES = 120
 OFFSET = 20e-12           # lockc's reference offset, each way
 LOCK_CYCLES = 10
 PHASE_STEP = 20e-12
-# The agreement's model runs step at 5 ps, not the model's usual 50 ps. Their figures are not
-# converged in step, and at 2 and 3 ps single divided edges land 2 to 6 ps off (doc/agreement.rst).
+# The agreement's model runs step at 5 ps, not the model's usual 50 ps. Their figures still
+# drift by about 0.05 ps each time the step is halved below 5 ps (doc/agreement.rst).
 AGREE_STEP = 5e-12
 STEP_EDGE = 2             # reference edges in lock before the step
 # divided edges kept from the step on: the residual is e(40), and the far-side peak lay at

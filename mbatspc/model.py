@@ -38,11 +38,20 @@ FIXED = ["en", "div_rst_n", "pfd_en", "cal", "calb", "pre_lo", "pre_mid", "pre_h
     [f"band{k}" for k in range(4)] + [f"icp{k}" for k in range(4)] + \
     [f"p{k}" for k in range(4)] + ["s0", "s1", "lock", "cal_fail", "ref_lost", "mon_flag"]
 
-# fixed delays of the XSPICE divider (model/loop.sp): ckp crossing to div_d
-DIVIDER_DELAY = 1e-12 + 10e-12 + 82e-12
+# ckp crossing to div_d in the XSPICE divider (model/loop.sp): the bridge's 1 ps and the
+# prescaler flop's 10 ps, then the retiming flop's clock delay and 2 ps, which the fit sets
+# from the divider's own run; the example fit keeps 93 ps
+DIVIDER_FIXED = 1e-12 + 10e-12 + 2e-12
+DIVIDER_DELAY = 93e-12
+
+# Each controller output lands this long after the input event that caused it. d_cosim runs
+# Icarus only up to a time point that ngspice has accepted, and an output further back than
+# this delay makes it cut that step back; when ngspice then rejected the shorter step as
+# well, it restarted before the output, where Icarus could not follow (a time reversal).
+# A delay above the largest step leaves nothing to cut back.
+COSIM_DELAY = 60e-12
 
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
-MAX_REVERSAL = 50e-12
 
 _compile_lock = threading.Lock()
 _slots = None
@@ -90,6 +99,7 @@ def example_fit(corner_name="tt", vdd=0.7):
                  "preset_ohm": 200.0,
                  "taps": [0.25 * vdd / 0.7, 0.35 * vdd / 0.7, 0.45 * vdd / 0.7]},
         "pfd": {"reset": 60e-12},
+        "divider": {"delay": DIVIDER_DELAY},
     }
 
 
@@ -100,7 +110,7 @@ def check_fit(fit):
         ring = {int(k): [float(c) for c in v] for k, v in fit["ring"].items()}
         pump = fit["pump"]
         values = [float(x) for x in (*pump["up"], *pump["dn"], pump["preset_ohm"], *pump["taps"],
-                                     fit["pfd"]["reset"])]
+                                     fit["pfd"]["reset"], fit["divider"]["delay"])]
         shapes = [pump["up_shape"], pump["dn_shape"]]
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"fit is missing or garbles {error}") from None
@@ -117,6 +127,8 @@ def check_fit(fit):
             raise ModelError("a pump shape needs rising vctrl points and one factor for each")
     if float(fit["pfd"]["reset"]) < 4e-12:
         raise ModelError("the detector's reset width must be at least 4 ps")
+    if not DIVIDER_FIXED + 1e-12 <= float(fit["divider"]["delay"]) < 1e-9:
+        raise ModelError(f"the divider's delay of {float(fit['divider']['delay']) * 1e12:.1f} ps is out of range")
     return fit
 
 
@@ -195,7 +207,6 @@ class Result:
     time: np.ndarray
     analog: dict
     events: dict
-    reversals: list = field(default_factory=list)
 
     def level(self, name, when):
         """Value (0, 1, or None while unknown) of one digital node at a time."""
@@ -298,6 +309,9 @@ def fit_text(fit, phase0=0.0):
         f"({pump['dn'][0]:.6e} + {pump['dn'][1]:.6e} * v(code)) * pwl(v(vctrl), {_pwl_pairs(pump['dn_shape'])}))",
         "* the reset gate and the flops' own 3 ps make up the measured reset width",
         f".model pfd_reset d_and(rise_delay={reset - 3e-12:.4e} fall_delay=1e-12)",
+        "* the retiming flop completes the divider's measured delay",
+        f".model divflop d_dff(clk_delay={float(fit['divider']['delay']) - DIVIDER_FIXED:.4e} set_delay=8e-12 "
+        "reset_delay=8e-12 ic=0 rise_delay=2e-12 fall_delay=2e-12)",
         "",
     ])
 
@@ -387,8 +401,8 @@ def control_text(folder, fit, mode, reference, tstop, rst_release, writes, offse
         link.symlink_to(Path(vvp).resolve())
         lines += ["* controller RTL through Icarus",
                   f"actrl [{inputs}] [{outputs}] controller",
-                  '.model controller d_cosim simulation="ivlng" sim_args=["controller.vvp"] delay=10e-12 '
-                  'queue_size=256']
+                  '.model controller d_cosim simulation="ivlng" sim_args=["controller.vvp"] '
+                  f'delay={COSIM_DELAY:.4e} queue_size=256']
 
     # fault knobs: oscillator offset and an opened pump, each a list of (time, value)
     lines.append(f"voffset offset 0 pwl({_steps(offset, 0.0)})")
@@ -432,6 +446,9 @@ def run(fit, mode, tstop, *, reference=None, rst_release=20e-9, writes=(), offse
     Raises ModelError or sim.SimulationError when the run fails or reads back garbled."""
     if mode != "rtl" and not isinstance(mode, Fixed):
         raise ModelError(f"mode must be 'rtl' or a Fixed, not {mode!r}")
+    if mode == "rtl" and max_step >= COSIM_DELAY:
+        raise ModelError(f"a maximum step of {max_step * 1e12:g} ps needs a d_cosim delay above it, "
+                         f"not {COSIM_DELAY * 1e12:g} ps")
     reference = reference or Reference()
     entry = sim.corner(fit.get("corner"))
     build = sim.ROOT / "build" / "model"
@@ -465,10 +482,8 @@ def run(fit, mode, tstop, *, reference=None, rst_release=20e-9, writes=(), offse
         "rusage all",
         ".endc", ".end", ""]))
 
-    reversals = launch(folder, deck, osdi, "model run")
-    result = read_run(folder, digital, vectors)
-    result.reversals = reversals
-    return result
+    launch(folder, deck, osdi, "model run")
+    return read_run(folder, digital, vectors)
 
 
 def run_cells(entry, folder):
@@ -486,8 +501,9 @@ def run_cells(entry, folder):
 
 
 def launch(folder, deck, osdi, label):
-    """Run deck in folder with the ring's OSDI model loaded, wait for a free slot first, and
-    return the d_cosim time reversals. A failed or garbled run raises ModelError."""
+    """Run deck in folder with the ring's OSDI model loaded, after waiting for a free slot.
+
+    A failed or garbled run, or one in which Icarus was asked to go back in time, raises ModelError."""
     init = folder / "spiceinit"
     init.mkdir(exist_ok=True)
     (init / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {sim.OSDI}\nosdi {osdi}\n")
@@ -504,17 +520,14 @@ def launch(folder, deck, osdi, label):
         if slots:
             slots.release()
     text = log.read_text(errors="replace")
-    # Icarus cannot go back in time, so d_cosim reports each analog backup that it saw
-    # after an event; a backup of a few ps only delays a controller input by as much.
     reversals = [float(a) - float(b) for a, b in REVERSAL.findall(text)]
     bad = [line for line in text.splitlines()
            if (line.lstrip().lower().startswith("error") and "in Icarus Shim VPI" not in line)
            or "aborted" in line.lower() or "timestep too small" in line.lower() or "cannot" in line.lower()]
-    if reversals and max(reversals) > MAX_REVERSAL:
-        bad.append(f"d_cosim time reversal of {max(reversals) * 1e12:.1f} ps")
+    if reversals:
+        bad.append(f"{len(reversals)} d_cosim time reversals, the largest {max(reversals) * 1e12:.1f} ps")
     if done.returncode != 0 or bad or "Total analysis time" not in text:
         raise ModelError(f"{label} {folder.name}: ngspice exit {done.returncode}; {bad[:3]}; see {log}")
-    return reversals
 
 
 def read_run(folder, digital=None, vectors=None):

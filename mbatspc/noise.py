@@ -398,9 +398,11 @@ def ring_pair(band, vctrl, entry, period, fixture, jobs, log):
                               signals=signals if label == "clean" else ["v(ckp)", "i(vring)"],
                               nodeset=ring.bias_nodeset(header, netlist, folder))
         step = f" 0 {ring.STEP:.0e}\n"
-        if step not in text:
+        if step not in text or "\n.tran " not in text:
             raise NoiseError("the ring deck's time step line has changed")
-        (folder / f"{label}.sp").write_text(text.replace(step, f" 0 {KICK_STEP:.0e}\n"))
+        # KLU took 5 % off the clean run with its edges within 0.001 ps; .noise decks keep the default solver
+        text = text.replace(step, f" 0 {KICK_STEP:.0e}\n").replace("\n.tran ", "\n.options klu\n.tran ", 1)
+        (folder / f"{label}.sp").write_text(text)
         fresh(folder / f"{label}.txt")
         sim.ngspice(folder / f"{label}.sp", folder)
         return read_waves(folder / f"{label}.txt", signals if label == "clean" else ["v(ckp)"])
@@ -641,6 +643,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes side by side, at most 2 here")
+    parser.add_argument("--plot", type=Path, default=None, help="default build/plots/phase_noise_CORNER.png")
     args = parser.parse_args()
     started = time.time()
     entry = sim.corner(args.corner)
@@ -652,7 +655,8 @@ def main():
     figures = budget(fit, entry, jobs, log=lambda line: print(line, flush=True), table=table)
     report(figures)
     from . import plot_noise
-    target = sim.ROOT / "doc" / "plots" / f"phase_noise_{entry['name']}.png"
+    target = args.plot or sim.ROOT / "build" / "plots" / f"phase_noise_{entry['name']}.png"
+    target.parent.mkdir(parents=True, exist_ok=True)
     plot_noise.main(table, target, f"python3 -m mbatspc.noise --corner {entry['name']}, "
                     f"{time.strftime('%Y-%m-%d')}")
     print(f"# plot {target}")

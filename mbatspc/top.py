@@ -93,6 +93,9 @@ cload clk_out 0 20f
 * A 1 GOhm shunt on every node gives the operating point a path at dynamic
 * nodes; its 0.35 nA on vctrl moves the phase by under 0.1 ps.
 .options method=trap itl1=500 rshunt=1e9
+* KLU prints "singular matrix" warnings during gmin stepping, which are harmless here.
+* It is only for transients, since it breaks .noise.
+.options klu
 .tran {step_ps}p {tstop:.6e}
 .control
 save {' '.join(saves)}

@@ -2,7 +2,9 @@
 * The run folder supplies the corner header, the lpf cell, fit.sp (ring and pump
 * fit) and control.sp (the RTL through d_cosim, or fixed codes).
 
-.options method=trap rshunt=1e12 interp
+* Breakpoints closer than 1 fs are merged. A reference edge placed on a divided edge
+* otherwise left two breakpoints a few zeptoseconds apart, and the step collapsed.
+.options method=trap rshunt=1e12 interp minbreak=1e-15
 vsupply vdd 0 {vdd}
 
 * bridges
@@ -32,7 +34,7 @@ cw_calb calb_a 0 {1f*wire}
 * ring: fitted phase integrator
 * ckp is the model's own ideal output and carries no wire load, which would only cut
 * the time step
-nring vctrl band0_a band1_a band2_a band3_a en_a offset ckp ring_fit
+nring vctrl band0_a band1_a band2_a band3_a en_a offset fine_a ckp ring_fit
 aring [ckp] [ck] tobits
 
 * prescaler 3/4, divides by 4 while mc is high
@@ -79,12 +81,13 @@ asc_n1 [sl1 sk1] sn1 or2
 asc_ff0 sn0 q2 null ~div_rst_n sc0 null flop
 asc_ff1 sn1 q2 null ~div_rst_n sc1 null flop
 
-* divided output: tc retimed on pout
-* Its 80 ps keeps the reference edge and the events it sets off well clear of the
-* ring crossing that makes the divided edge. An event backup next to that crossing
-* once moved a divided edge by 4 ps.
+* divided output: tc retimed on pout, with the clock delay that fit.sp sets from the
+* divider's measured delay
 adiv tc q2 null ~div_rst_n div_d null divflop
-.model divflop d_dff(clk_delay=80e-12 set_delay=8e-12 reset_delay=8e-12 ic=0 rise_delay=2e-12 fall_delay=2e-12)
+
+* Only the ring crossings while tc is high can launch a divided edge, so the ring keeps
+* its fine steps after a crossing for those alone
+afine [tc] [fine_a] toanalog
 
 * detector: two flops and a delayed reset; pfd_en low holds both reset
 apfd_up ones ref_d null pfd_clear up_d null pfd_flop
@@ -94,6 +97,12 @@ apfd_clear [both ~pfd_en] pfd_clear pfd_or
 .model pfd_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 .model pfd_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 apfd_out [up_d dn_d] [up_a dn_a] toanalog
+* A time point at the end of each pump ramp. Without one the step that follows a ramp's
+* start can cover the whole ramp, and trap then spreads the current's fall over that step.
+apfd_up_end up_d up_end ramp_end
+apfd_dn_end dn_d dn_end ramp_end
+apfd_ends [up_end dn_end] [up_end_a dn_end_a] toanalog
+.model ramp_end d_buffer(rise_delay=1e-12 fall_delay=1e-12)
 
 * pump: the fitted current source (bpump) comes with the fit; here the code and the
 * preset switches to the taps

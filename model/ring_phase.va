@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ring_phase(vctrl, band0, band1, band2, band3, en, offset, ckp);
-  inout vctrl, band0, band1, band2, band3, en, offset, ckp;
-  electrical vctrl, band0, band1, band2, band3, en, offset, ckp;
+module ring_phase(vctrl, band0, band1, band2, band3, en, offset, fine, ckp);
+  inout vctrl, band0, band1, band2, band3, en, offset, fine, ckp;
+  electrical vctrl, band0, band1, band2, band3, en, offset, fine, ckp;
   electrical phase;
 
   // f = a0 + a1 x + a2 x^2 + a3 x^3 with x = (vctrl - vcenter) / vspan, straight beyond |x| = 1
@@ -32,6 +32,7 @@ module ring_phase(vctrl, band0, band1, band2, band3, en, offset, ckp);
   parameter real sharpness = 3.0;
   parameter real tfine = 0.05e-12;
   parameter real coarse = 5.0;
+  parameter real tnear = 0.4e-12;
 
   integer code;
   real a0, a1, a2, a3, x, xc, f, cycles, fraction;
@@ -82,12 +83,20 @@ module ring_phase(vctrl, band0, band1, band2, band3, en, offset, ckp);
     V(ckp) <+ 0.5 * vdd * (1 + tanh(sharpness * sin(2 * `M_PI * V(phase))));
 
     // Rising crossings sit at whole cycles. Each step that would pass one ends tfine
-    // beyond it, so an adc_bridge edge lands within tfine of the crossing and the step
-    // need not grow again from a small value afterwards. A target closer than about
-    // 0.02 ps sometimes landed just short, and the next step then skipped 4 ps past.
+    // beyond it, so an adc_bridge edge lands within tfine of the crossing. The bound is
+    // taken from the phase before Newton's last update, which can lie a few hundredths
+    // of a ps past a crossing that the accepted point has not reached; a free step from
+    // there put the edge up to a whole maximum step late. So while fine is high (the
+    // crossings that can launch a divided edge) steps stay short until tnear past each
+    // crossing, doubling from tfine. Elsewhere a late edge moves no divided edge, and
+    // the short steps would cost about ten time points a cycle.
     cycles = V(phase);
     fraction = cycles - floor(cycles);
-    if (f > 0)
-      $bound_step(min(1.0 / (coarse * f), (1.0 - fraction) / f + tfine));
+    if (f > 0) begin
+      if (V(fine) > 0.5 * vdd && fraction < tnear * f)
+        $bound_step(max(tfine, fraction / f));
+      else
+        $bound_step(min(1.0 / (coarse * f), (1.0 - fraction) / f + tfine));
+    end
   end
 endmodule

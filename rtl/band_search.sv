@@ -5,7 +5,10 @@
 // count at or below 64 keeps the bit. The last kept trial and the last cleared
 // trial are the two bands either side of the target, and the one whose count
 // lies nearer 64 is chosen. Band 0 is measured in a fifth step when every bit
-// was cleared, since the search never tries it otherwise.
+// was cleared, since the search never tries it otherwise. The sequencer holds
+// run high for the whole search and drops it to abort. done and the choice
+// stay with run, and a low run clears the search back to its first trial, so
+// neither a done nor a band is left over for the next start.
 module band_search #(
     parameter int WIDTH = 12,
     parameter int SETTLE = 8,
@@ -13,7 +16,7 @@ module band_search #(
 ) (
     input  logic             clk,
     input  logic             rst_n,
-    input  logic             start,
+    input  logic             run,
     input  logic [WIDTH-1:0] edges,
     output logic [3:0]       band,
     output logic             done
@@ -55,9 +58,12 @@ module band_search #(
             band <= 4'd8;
             done <= 1'b0;
         end else begin
-            done <= 1'b0;
-
-            if (start) begin
+            if (!run) begin
+                busy <= 1'b0;
+                counting <= 1'b0;
+                done <= 1'b0;
+                band <= 4'd8;
+            end else if (!busy && !done) begin
                 busy <= 1'b1;
                 counting <= 1'b0;
                 final_step <= 1'b0;

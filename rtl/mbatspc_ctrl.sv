@@ -2,8 +2,10 @@
 
 // Control logic of mbatspc on ref_clk, with the monitor's edge counter and the
 // watchdog on div_out. Reset release raises en at once, so the ring and divider
-// run with no reference, and a lost reference acts on pfd_en and the presets
-// directly rather than through the sequencer, whose clock has stopped.
+// run with no reference, and a lost reference parks pfd_en and the presets
+// through their flops' asynchronous inputs rather than through the sequencer,
+// whose clock has stopped. Every analog control leaves a flop with no gate after
+// it, apart from en and div_rst_n, which carry rst_n itself.
 module mbatspc_ctrl (
     input  logic       ref_clk,
     input  logic       div_out,
@@ -48,7 +50,7 @@ module mbatspc_ctrl (
     logic [8:0] mon_count;
     logic signed [11:0] gain;
     logic lock_flag, ref_lost_sync, div_stopped;
-    logic load_ratio, divider_hold, seq_cal, seq_pre_low, seq_pre_mid, seq_pre_high, seq_pfd_enable;
+    logic load_ratio, divider_hold;
 
     // The registers leave reset with rst_n itself, so that a write in the first
     // reference cycle after release is kept. Their flops hold their value unless
@@ -85,15 +87,15 @@ module mbatspc_ctrl (
     );
 
     // calibration
-    logic search_start, search_done, trim_start, trim_done, trim_fail, trim_low, trim_high;
+    logic search_run, search_done, trim_run, trim_done, trim_fail, trim_low, trim_high;
 
     band_search #(.WIDTH(WIDTH)) search (
-        .clk(ref_clk), .rst_n(ref_rst_n), .start(search_start), .edges(edges),
+        .clk(ref_clk), .rst_n(ref_rst_n), .run(search_run), .edges(edges),
         .band(search_band), .done(search_done)
     );
 
     pump_trim #(.WIDTH(WIDTH)) trim (
-        .clk(ref_clk), .rst_n(ref_rst_n), .start(trim_start), .edges(edges),
+        .clk(ref_clk), .rst_n(ref_rst_n), .run(trim_run), .edges(edges),
         .tap_low(trim_low), .tap_high(trim_high), .code(trim_code), .gain(gain),
         .fail(trim_fail), .done(trim_done)
     );
@@ -106,40 +108,34 @@ module mbatspc_ctrl (
         .edges(edges), .lock(lock_flag), .lost(lock_lost)
     );
 
-    // sequencer
+    // sequencer and the analog controls' flops
+    logic park_n;
+
+    assign park_n = ref_rst_n && !ref_lost;
 
     sequencer sequence_control (
-        .clk(ref_clk), .rst_n(ref_rst_n),
+        .clk(ref_clk), .rst_n(ref_rst_n), .park_n(park_n), .enable(enable),
         .ratio_written(ratio_written), .restart(restart), .ref_lost(ref_lost_sync),
-        .band_manual(band_manual), .search_done(search_done),
-        .trim_done(trim_done), .trim_fail(trim_fail), .trim_low(trim_low), .trim_high(trim_high),
+        .band_manual(band_manual), .trim_manual(trim_manual),
+        .band_value(band_value), .code_value(code_value),
+        .search_band(search_band), .search_done(search_done),
+        .trim_code(trim_code), .trim_done(trim_done), .trim_fail(trim_fail),
+        .trim_low(trim_low), .trim_high(trim_high),
         .lock(lock_flag), .lock_lost(lock_lost),
         .state(state), .load_ratio(load_ratio), .divider_hold(divider_hold),
-        .search_start(search_start), .trim_start(trim_start),
+        .search_run(search_run), .trim_run(trim_run),
         .release_pulse(release_pulse), .released(released),
-        .cal(seq_cal), .pre_low(seq_pre_low), .pre_mid(seq_pre_mid), .pre_high(seq_pre_high),
-        .pfd_enable(seq_pfd_enable), .cal_fail(cal_fail), .arm(arm)
+        .cal(cal), .calb(calb), .pre_low(pre_lo), .pre_mid(pre_mid), .pre_high(pre_hi),
+        .pfd_enable(pfd_en), .band(band), .icp(icp), .cal_fail(cal_fail), .arm(arm)
     );
 
-    // analog controls; a lost reference overrides the sequencer
     assign en = rst_n && enable;
     assign div_rst_n = rst_n && !divider_hold;
-    assign pfd_en = seq_pfd_enable && !ref_lost;
-    assign pre_lo = seq_pre_low && !ref_lost;
-    assign pre_hi = seq_pre_high && !ref_lost;
-    assign pre_mid = seq_pre_mid || ref_lost;
-    assign cal = seq_cal;
-    assign calb = !seq_cal;
     assign lock = lock_flag && !ref_lost;
-
-    assign band = band_manual ? band_value : search_band;
-    assign icp = trim_manual ? code_value : trim_code;
 
     // fractional ratio
     logic signed [3:0] step;
     logic [4:0] ratio_now;
-    logic [3:0] p_fractional;
-    logic [1:0] s_fractional;
 
     mash #(.WIDTH(16)) modulator (
         .clk(ref_clk), .rst_n(ref_rst_n), .enable(fractional_active && released),
@@ -148,8 +144,9 @@ module mbatspc_ctrl (
 
     // Calibration counts at N rounded to the nearest integer, and the modulator
     // runs only once the loop is released.
-    assign ratio_now = released ? 5'(ratio_active + 5'(step))
-                                : ratio_active + {4'b0000, fraction_active[15]};
+    assign ratio_now = !fractional_active ? ratio_active
+                     : released ? 5'(ratio_active + 5'(step))
+                     : ratio_active + {4'b0000, fraction_active[15]};
 
     // P and S change on the reference fall. In lock the counters load them at
     // the divided rise, which sits within a few tens of ps of the reference
@@ -160,16 +157,12 @@ module mbatspc_ctrl (
     // while the divider is still held in reset.
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            p_fractional <= 4'(RATIO_RESET / 3);
-            s_fractional <= 2'(RATIO_RESET % 3);
+            p <= 4'(RATIO_RESET / 3);
+            s <= 2'(RATIO_RESET % 3);
         end else begin
-            p_fractional <= 4'(ratio_now / 5'd3);
-            s_fractional <= 2'(ratio_now % 5'd3);
+            p <= 4'(ratio_now / 5'd3);
+            s <= 2'(ratio_now % 5'd3);
         end
     end
-
-    // integer mode keeps the plain decode of N
-    assign p = fractional_active ? p_fractional : 4'(ratio_active / 5'd3);
-    assign s = fractional_active ? s_fractional : 2'(ratio_active % 5'd3);
 
 endmodule

@@ -5,7 +5,9 @@
 // first) on an 11-bit count, because the count passes 512 near the top of a
 // band. D is the difference, and the code (0 to 15) is the one that brings
 // (10 + code) D nearest TRIM_TARGET. The same two counts, extrapolated by D/4
-// to 0.20 and 0.50 V, say whether the target of 512 lies within the band.
+// to 0.20 and 0.50 V, say whether the target of 512 lies within the band. The
+// sequencer holds run high for the whole trim and drops it to abort; done
+// stays high with run, and a low run clears the trim.
 module pump_trim #(
     parameter int WIDTH = 12,
     parameter int SETTLE = 8,
@@ -13,7 +15,7 @@ module pump_trim #(
 ) (
     input  logic             clk,
     input  logic             rst_n,
-    input  logic             start,
+    input  logic             run,
     input  logic [WIDTH-1:0] edges,
     output logic             tap_low,
     output logic             tap_high,
@@ -70,15 +72,20 @@ module pump_trim #(
             fail <= 1'b0;
             done <= 1'b0;
         end else begin
-            done <= 1'b0;
             timer <= timer + 1'b1;
 
-            if (start) begin
-                phase <= LOW_SETTLE;
-                timer <= '0;
-                fail <= 1'b0;
+            if (!run) begin
+                phase <= IDLE;
+                done <= 1'b0;
             end else begin
                 case (phase)
+                    IDLE: begin
+                        if (!done) begin
+                            phase <= LOW_SETTLE;
+                            timer <= '0;
+                            fail <= 1'b0;
+                        end
+                    end
                     LOW_SETTLE, HIGH_SETTLE: begin
                         if (timer == TIMER_BITS'(SETTLE - 1)) begin
                             timer <= '0;
@@ -126,7 +133,7 @@ module pump_trim #(
                             end
                         end
                     end
-                    default: ;
+                    default: phase <= IDLE;
                 endcase
             end
         end

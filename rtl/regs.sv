@@ -9,6 +9,7 @@
 // from that latch until another address is selected. RATIO bit 7 selects the
 // fractional mode. The fraction is staged by the accepted RATIO write that
 // follows it, so the mode, N and the fraction are copied together at the load.
+// Every write of CONTROL restarts the sequence.
 module regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -111,7 +112,7 @@ module regs (
                         enable <= wdata[0];
                         band_manual <= wdata[1];
                         trim_manual <= wdata[2];
-                        restart <= wdata[3];
+                        restart <= 1'b1;
                     end
                     BAND_MANUAL: band_value <= wdata[3:0];
                     CODE_MANUAL: code_value <= wdata[3:0];

@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
-// Start-up sequencer. Reset release alone enables bias, ring and divider; the
-// sequencer then holds vctrl and C1 at vmid through the bias wait, loads N into
-// the divider while it is held in reset, runs the band search and the gain
-// measurement, returns vctrl to vmid and releases the loop. A write of N, a
-// restart or a loss of lock goes back to the band search, and a lost reference
-// parks everything at vmid until the reference is back.
+// Start-up sequencer. From the bias wait it loads N with the divider held, runs
+// the band search and the gain measurement, returns vctrl to vmid and releases
+// the loop. Every restart (a write of N or CONTROL, a loss of lock, a lock that
+// never comes, a lost reference) drops the run level of the search or trim in
+// progress, and a done is taken only while our own run level is still high, so
+// a search or trim from an earlier start can never end the present one. Every
+// control that reaches the analog blocks is a flop loaded from the next state.
 module sequencer #(
     parameter int BIAS_WAIT = 375,
     parameter int LOAD_CYCLES = 2,
@@ -14,11 +15,18 @@ module sequencer #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       park_n,
+    input  logic       enable,
     input  logic       ratio_written,
     input  logic       restart,
     input  logic       ref_lost,
     input  logic       band_manual,
+    input  logic       trim_manual,
+    input  logic [3:0] band_value,
+    input  logic [3:0] code_value,
+    input  logic [3:0] search_band,
     input  logic       search_done,
+    input  logic [3:0] trim_code,
     input  logic       trim_done,
     input  logic       trim_fail,
     input  logic       trim_low,
@@ -28,15 +36,18 @@ module sequencer #(
     output logic [3:0] state,
     output logic       load_ratio,
     output logic       divider_hold,
-    output logic       search_start,
-    output logic       trim_start,
+    output logic       search_run,
+    output logic       trim_run,
     output logic       release_pulse,
     output logic       released,
     output logic       cal,
+    output logic       calb,
     output logic       pre_low,
     output logic       pre_mid,
     output logic       pre_high,
     output logic       pfd_enable,
+    output logic [3:0] band,
+    output logic [3:0] icp,
     output logic       cal_fail,
     output logic       arm
 );
@@ -50,107 +61,149 @@ module sequencer #(
     localparam logic [3:0] WAIT_REFERENCE = 4'd6;
 
     localparam int TIMER_BITS = 12;
+    localparam logic [3:0] NOMINAL_CODE = 4'd5;
+    localparam logic [3:0] FIRST_BAND = 4'd8;
 
-    logic [TIMER_BITS-1:0] timer;
-    logic bias_done, lock_seen, resequence;
+    logic [3:0] next_state;
+    logic [TIMER_BITS-1:0] timer, next_timer;
+    logic bias_done, resequence, search_taken, trim_taken, timed_out, next_tap;
 
-    // a write of N during the bias wait only changes the N that LOAD will take
-    assign resequence = (ratio_written || restart) && bias_done;
+    // a write during the bias wait only changes what LOAD will take
+    assign resequence = (ratio_written || restart) && state != BIAS;
+    assign search_taken = state == SEARCH && search_run && search_done;
+    assign trim_taken = state == TRIM && trim_run && trim_done;
+    assign timed_out = state == RUN && !lock && timer == TIMER_BITS'(LOCK_TIMEOUT - 1);
 
-    // outputs by state
-    assign load_ratio = state == LOAD;
-    assign divider_hold = state == LOAD;
-    assign released = state == RUN;
-    assign cal = state != RUN;
-    assign pfd_enable = state == RUN;
-    assign pre_low = state == TRIM && trim_low;
-    assign pre_high = state == TRIM && trim_high;
-    assign pre_mid = state != RUN && !pre_low && !pre_high;
+    // next state
+    always_comb begin
+        next_state = state;
+        next_timer = timer + 1'b1;
 
+        // a low enable holds the bias wait, so its rise starts a whole one
+        if (!enable) begin
+            next_state = BIAS;
+            next_timer = '0;
+        end else if (ref_lost) begin
+            next_state = WAIT_REFERENCE;
+            next_timer = '0;
+        end else if (resequence) begin
+            next_state = LOAD;
+            next_timer = '0;
+        end else begin
+            case (state)
+                BIAS: begin
+                    if (timer == TIMER_BITS'(BIAS_WAIT - 1)) begin
+                        next_state = LOAD;
+                        next_timer = '0;
+                    end
+                end
+                LOAD: begin
+                    if (timer == TIMER_BITS'(LOAD_CYCLES - 1)) next_state = band_manual ? TRIM : SEARCH;
+                end
+                SEARCH: begin
+                    if (search_taken) next_state = TRIM;
+                end
+                TRIM: begin
+                    if (trim_taken) begin
+                        next_state = CENTER;
+                        next_timer = '0;
+                    end
+                end
+                CENTER: begin
+                    if (timer == TIMER_BITS'(CENTER_CYCLES - 1)) begin
+                        next_state = RUN;
+                        next_timer = '0;
+                    end
+                end
+                RUN: begin
+                    // the timeout counts cycles without lock, so RUN never sits unlocked
+                    if (lock) next_timer = '0;
+                    if (lock_lost || timed_out) begin
+                        next_state = LOAD;
+                        next_timer = '0;
+                    end
+                end
+                WAIT_REFERENCE: begin
+                    next_state = bias_done ? LOAD : BIAS;
+                    next_timer = '0;
+                end
+                default: begin
+                    next_state = BIAS;
+                    next_timer = '0;
+                end
+            endcase
+        end
+    end
+
+    assign next_tap = next_state == TRIM && (trim_low || trim_high);
+
+    // state, handshakes and flags
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= BIAS;
             timer <= '0;
             bias_done <= 1'b0;
-            lock_seen <= 1'b0;
-            search_start <= 1'b0;
-            trim_start <= 1'b0;
+            load_ratio <= 1'b0;
+            divider_hold <= 1'b0;
+            search_run <= 1'b0;
+            trim_run <= 1'b0;
             release_pulse <= 1'b0;
+            released <= 1'b0;
+            cal <= 1'b1;
+            calb <= 1'b0;
+            band <= FIRST_BAND;
+            icp <= NOMINAL_CODE;
             cal_fail <= 1'b0;
             arm <= 1'b0;
         end else begin
-            search_start <= 1'b0;
-            trim_start <= 1'b0;
-            release_pulse <= 1'b0;
-            timer <= timer + 1'b1;
+            state <= next_state;
+            timer <= next_timer;
 
-            // monitor armed from the first lock of a sequence
-            if (lock) arm <= 1'b1;
+            load_ratio <= next_state == LOAD;
+            divider_hold <= next_state == LOAD;
+            search_run <= next_state == SEARCH;
+            trim_run <= next_state == TRIM;
+            release_pulse <= next_state == RUN && state != RUN;
+            released <= next_state == RUN;
+            cal <= next_state != RUN;
+            calb <= next_state == RUN;
 
-            if (ref_lost) begin
-                state <= WAIT_REFERENCE;
-                arm <= 1'b0;
-            end else if (resequence) begin
-                state <= LOAD;
-                timer <= '0;
-                arm <= 1'b0;
-            end else begin
-                case (state)
-                    BIAS: begin
-                        if (timer == TIMER_BITS'(BIAS_WAIT - 1)) begin
-                            bias_done <= 1'b1;
-                            state <= LOAD;
-                            timer <= '0;
-                        end
-                    end
-                    LOAD: begin
-                        cal_fail <= 1'b0;
-                        lock_seen <= 1'b0;
-                        if (timer == TIMER_BITS'(LOAD_CYCLES - 1)) begin
-                            if (band_manual) begin
-                                state <= TRIM;
-                                trim_start <= 1'b1;
-                            end else begin
-                                state <= SEARCH;
-                                search_start <= 1'b1;
-                            end
-                        end
-                    end
-                    SEARCH: begin
-                        if (search_done) begin
-                            state <= TRIM;
-                            trim_start <= 1'b1;
-                        end
-                    end
-                    TRIM: begin
-                        if (trim_done) begin
-                            cal_fail <= trim_fail;
-                            state <= CENTER;
-                            timer <= '0;
-                        end
-                    end
-                    CENTER: begin
-                        if (timer == TIMER_BITS'(CENTER_CYCLES - 1)) begin
-                            state <= RUN;
-                            timer <= '0;
-                            release_pulse <= 1'b1;
-                        end
-                    end
-                    RUN: begin
-                        if (lock) lock_seen <= 1'b1;
-                        if (!lock_seen && !lock && timer == TIMER_BITS'(LOCK_TIMEOUT - 1)) cal_fail <= 1'b1;
-                        if (lock_lost) begin
-                            state <= LOAD;
-                            timer <= '0;
-                        end
-                    end
-                    WAIT_REFERENCE: begin
-                        timer <= '0;
-                        state <= bias_done ? LOAD : BIAS;
-                    end
-                    default: state <= BIAS;
-                endcase
-            end
+            if (!enable) bias_done <= 1'b0;
+            else if (state == BIAS && next_state == LOAD) bias_done <= 1'b1;
+
+            // band: manual at the end of LOAD, else the search's trial and choice
+            if (state == LOAD && next_state == TRIM) band <= band_value;
+            else if (state == SEARCH) band <= search_band;
+
+            // the trim code changes once, when the trim is taken
+            if (trim_taken) icp <= trim_manual ? code_value : trim_code;
+
+            // cleared by software's restarts and a new bias wait, kept through our own retries
+            if (resequence || (state == BIAS && next_state == LOAD)) cal_fail <= 1'b0;
+            else if (trim_taken && trim_fail) cal_fail <= 1'b1;
+            else if (timed_out && next_state == LOAD) cal_fail <= 1'b1;
+
+            // monitor armed from the first lock in RUN, disarmed on leaving it
+            if (next_state != RUN) arm <= 1'b0;
+            else if (lock) arm <= 1'b1;
+        end
+    end
+
+    // Detector and presets, parked at once by a lost reference (park_n low),
+    // because the reference clock that would move the state has stopped. The
+    // state is parked too by the time park_n rises again, so its release lands
+    // on a flop whose input already equals its parked value.
+    always_ff @(posedge clk or negedge park_n) begin
+        if (!park_n) begin
+            pfd_enable <= 1'b0;
+            pre_low <= 1'b0;
+            pre_mid <= 1'b1;
+            pre_high <= 1'b0;
+        end else begin
+            pfd_enable <= next_state == RUN;
+            pre_low <= next_state == TRIM && trim_low;
+            pre_high <= next_state == TRIM && trim_high;
+            pre_mid <= next_state != RUN && !next_tap;
         end
     end
 

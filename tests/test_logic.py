@@ -135,3 +135,18 @@ def test_check_setting_flags_band_and_code():
     assert len(logic.check_setting(case, 4, 5)) == 1
     assert len(logic.check_setting(case, 3, 6)) == 1
     assert len(logic.check_setting(case, 2, 15)) == 2
+
+
+def test_settings_go_to_the_testbench():
+    case = logic.settings(logic.Case("x", "rewrite_sweep", logic.graded_plan(), 14, {"first": 18}))
+    assert case.args == {"first": 18, "gain": 72, "band": 7, "code_min": 4, "code_max": 5}
+    assert case.bands == () and case.codes == ()
+    assert case.engine == "ideal"
+
+
+def test_engines_by_scenario():
+    cases = {c.label: c for c in logic.case_list()}
+    assert cases["lock_n10"].engine == "model"
+    assert cases["window_top"].engine == "plant"
+    assert cases["restart_sweep"].engine == "ideal"
+    assert all(c.engine in logic.ENGINES for c in cases.values())

@@ -1,17 +1,11 @@
 """Known-answer tests of the behavioural loop deck and its readers."""
 
-import shutil
-
 import numpy as np
 import pytest
 
 from mbatspc import model
 
-needs_tools = pytest.mark.skipif(not all(shutil.which(tool) for tool in ("ngspice", "openvaf")),
-                                 reason="ngspice and openvaf are needed")
 
-
-@needs_tools
 @pytest.mark.parametrize("ratio", [10, 18])
 def test_divided_edges_at_exact_times(ratio):
     # constant vctrl, detector off: the ring's crossings are (k - phase0) / f

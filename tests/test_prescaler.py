@@ -81,10 +81,10 @@ def test_device_count_follows_nested_subcircuits():
 
 
 def test_device_count_of_both_prescalers():
-    # by hand: 26 own devices and 4 inverters; 22 own, 4 inverters and 2 NAND2
+    # by hand: 26 own devices and 4 inverters; 22 own, 3 inverters and 2 NAND2
     assert prescaler.device_count((ROOT / "spice" / "prescaler34.sp").read_text(), "prescaler34") == 34
     gated = (ROOT / "benches" / "prescaler_gated.sp").read_text()
-    assert prescaler.device_count(gated, "prescaler34_gated") == 38
+    assert prescaler.device_count(gated, "prescaler34_gated") == 36
 
 
 @pytest.mark.parametrize("cell", ["count_loop", "count_broken", "count_absent"])

@@ -15,6 +15,20 @@ cells=$(awk '/=== mbatspc_ctrl ===/ {found = 1} found && / cells$/ {print $1; ex
 [ -n "$cells" ] || { echo "no cell count in $out/yosys.log"; exit 1; }
 echo "cells = $cells"
 
+echo "== analog controls straight from flops"
+# after flattening, every bit of these ports must be driven by a flip-flop and by nothing else
+{
+    echo "read_slang rtl/*.sv --top mbatspc_ctrl"
+    echo "synth -flatten -top mbatspc_ctrl"
+    echo "opt_clean -purge"
+    for port in pfd_en cal calb pre_lo pre_mid pre_hi band icp p s; do
+        echo "select -assert-none o:$port %ci1 t:* %i t:\$_DFF* t:\$_SDFF* %u %d"
+        echo "select -assert-min 1 o:$port %ci1 t:\$_DFF* t:\$_SDFF* %u %i"
+    done
+} > "$out/drivers.ys"
+yosys -q -s "$out/drivers.ys" > "$out/drivers.log" 2>&1 || { grep -m 3 ERROR "$out/drivers.log"; exit 1; }
+echo "controls from flops: pfd_en cal calb pre_lo pre_mid pre_hi band icp p s"
+
 echo "== icarus reset test"
 iverilog -g2012 -o "$out/reset.vvp" -s reset_tb rtl/*.sv tests/rtl/reset_tb.sv
 vvp -n "$out/reset.vvp" | tee "$out/reset.log"

@@ -21,7 +21,7 @@ mbatspc is a 2.5 to 4.5 GHz integer-N clock generator with a built-in frequency 
  bias: beta multiplier, VDD/R references for pump and ring, preset taps vlo, vmid, vhi
 ```
 
-The divider is what sets the design apart. Its first stage is a 3/4 prescaler of two TSPC flip-flops with the modulus control merged into the flip-flops, and synchronous TSPC swallow and program counters clocked by the prescaler give N = 3P + S. The counters take their reset through a synchroniser on the prescaler's falling edge, so the first divided period after a release is always whole.
+The divider is what sets the design apart. Its first stage is a 3/4 prescaler of two TSPC flip-flops with the modulus control merged into the flip-flops, and synchronous TSPC swallow and program counters clocked by the prescaler give N = 3P + S. The counters take their reset through a synchroniser on the prescaler's falling edge, so the first divided period after a release is always whole. Against a gated-feedback reference of two plain TSPC flip-flops of the same devices, with two NAND2 gates in front of the first, the merged gate divides up to 9.4 %, 8.9 % and 9.2 % higher inputs at tt, ss and ff (15.25 against 13.94 GHz at tt, with a bisection step of about 0.2 GHz), from `make prescaler-compare` on 2026-12-23 (`doc/prescaler_compare.csv`).
 
 The charge pump holds its balance on its own main branch. Between pulses its source and sink both run through a dump node, which it samples only while both switch pairs are off, and an amplifier of repeated devices sets the source's gate until dump sits at vctrl. A buffer that carries the whole pump current holds dump through every pulse. With 10 mV drawn on every device, ten fixed seeds stay within 10 ps of untrimmed static phase at every corner (`doc/mismatch.rst`).
 
@@ -87,19 +87,46 @@ The model bench also prints `static_phase_nominal_ps` (1.25, 3.83 and 0.03 ps at
 
 ## Getting started
 
-The project needs ngspice 45 with OSDI and XSPICE (with its Icarus bridge for d_cosim), OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, the ASAP7 models in `$PDK_ROOT/asap7`, Python 3.11 with numpy, scipy, matplotlib and pytest, and the `signoff` command, the project's sign-off tool. The tools come with the machine image. `.ci/install` installs the Python packages and checks that every tool is there.
+The tools come with the machine image. `.ci/install` adds `make` and `rsync` through apt where they are missing and the Python packages through pip, then checks the tools of one target: `bash .ci/install` those of the main job, `bash .ci/install test` those of the tests as well.
 
-On a fresh machine, the main job (the lock from reset on the model at tt, with calibration, band search and lock, fitted from that corner's own block runs first; about 15 minutes, plot in `doc/plots/model_lock_tt.png`):
+| Tool | Used for | Needed by |
+|---|---|---|
+| ngspice 45 with OSDI and XSPICE, and its Icarus bridge for d_cosim (`ivlng.so`, `ivlng.vpi` in `/usr/local/lib/ngspice`) | every bench, the model with the controller inside | `make`, `make test` |
+| OpenVAF | the model's ring phase (`model/ring_phase.va`) compiled to OSDI | `make`, `make test` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the controller inside the model, the logic bench, the reset test | `make`, `make test` |
+| ASAP7 models in `$PDK_ROOT/asap7` (default `/opt/pdk`) | every transistor | `make`, `make test` |
+| Python 3.11 with numpy, scipy and matplotlib | benches, fits and plots | `make`, `make test` |
+| pytest | the known-answer tests | `make test` |
+| Verilator 5 | lint of the controller | `make test` |
+| Yosys with read_slang built in | synthesis check of the controller | `make test` |
+| OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) | place, route and timing of the controller | `make test` |
+| KLayout with its Python module in `$PYTHON_EXE` (default `/opt/eda/bin/python3`) | the picture of the routed controller | `make test` |
+| `signoff` | the project's sign-off tool | `make test` |
+
+On a fresh machine, the main job is
 
     bash .ci/install && make
 
-and the tests (the known-answer tests, lint, synthesis and the reset test of the controller, then `signoff run signoff/mbatspc.toml` whole):
+It fits the behavioural model at tt from that corner's own block runs on transistors (the 16 ring bands, the pump, the filter and the detector, a line each), then runs the lock from reset at N = 18 on the model with the controller's RTL inside. It ends with the band and trim code that the controller chose, the lock point and a verdict against the specification's 15 µs, for example (on a fresh clone, 2026-12-23, with one ngspice at a time):
 
-    bash .ci/install && make test
+    # lock from reset at N = 18, 16 us on the model with the RTL
+    band 11, trim code 3, loop released at 6.94 us
+    lock point vctrl 0.375 V (mean of the last us, the fit's 0.375 V)
+    plot build/plots/model_lock_tt_n18.png, table build/plots/model_lock_tt_n18.csv
+    lock flag at 12.07 us, phase error within 20 ps from 9.24 us
+    lock time 12.07 us, limit 15 us: met
 
-`make test` is the command that CI runs (`.ci/run`). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every miss is on the pending list.
+That run took 731 s with one ngspice at a time (`MBATSPC_NGSPICE_SLOTS=1`), 643 s of it the fit, and by default up to six run side by side. Everything it writes stays under `build/`: the plot is `build/plots/model_lock_tt_n18.png`, with its table beside it. The plot shades the bias wait, the band search and the gain counts that set the trim, marks the release and the lock flag, and shows the band and the trim code. The phase error is clipped at ±400 ps, and the samples beyond are drawn as triangles on the edge. Another ratio or corner is set on the command line, for example `make RATIO=10 CORNER=ss` (N = 9 to 31, corners tt, ss and ff), and its plot is then `build/plots/model_lock_ss_n10.png`.
 
-Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`, `make bias_noise`, `make model`), run the whole transistor lock transient with its plot (`make loop`, about half an hour), the split lock and agreement runs (`make lockc`, `make agree`), the mismatch run (`make mismatch`) and the noise budget (`make noise`), and, outside CI, the crossings (`make crossings`) and the wire-load margins (`make margins`), check and exercise the controller (`make rtl-check`, `make logic`), run its OpenROAD flow with the picture in `doc/plots/controller.png` (`make flow`), compare the merged prescaler with a gated-feedback one at every corner (`make prescaler-compare`), write the datasheet from a sign-off run (`make datasheet RUN_NAME=...`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
+The tests (the known-answer tests, lint, synthesis and the reset test of the controller, then `signoff run signoff/mbatspc.toml` whole) are
+
+    bash .ci/install test && make test
+
+`make test` checks the test tools again first, and it is the command that CI runs (`.ci/run`). Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every miss is on the pending list.
+
+Other targets run one bench at one corner while designing (`make osc CORNER=ss`, `make prescaler`, `make divider`, `make pump`, `make pfd`, `make outbuf`, `make bias_noise`, `make model`), run the whole transistor lock transient with its plot (`make loop`, about half an hour), the split lock and agreement runs (`make lockc`, `make agree`), the mismatch run (`make mismatch`) and the noise budget (`make noise`), and, outside CI, the crossings (`make crossings`) and the wire-load margins (`make margins`), check and exercise the controller (`make rtl-check`, `make logic`), run its OpenROAD flow with its picture (`make flow`), compare the merged prescaler with a gated-feedback one at every corner (`make prescaler-compare`), write the datasheet from a sign-off run (`make datasheet RUN_NAME=...`), remake the sizing tables (`make tables`), measure the cost of a transient step (`make step-cost`) and run the behavioural loop with its block swaps (`make swaps`).
+
+`make osc`, `make loop`, `make noise`, `make flow` and the main job draw their plots in `build/plots`. The copies at tt that the datasheet shows are in `doc/plots` and change only through `make doc-plots` (about an hour), or one at a time, for example `make doc-plots DOC_PLOTS=model-lock`.
 
 ## Documents
 
