@@ -342,9 +342,13 @@ edges. The monitor publishes its own difference over free-running 256-cycle
 windows, saturated at 511, in COUNT_LOW and COUNT_HIGH. It is armed by the
 first lock after a release, and from then on ``mon_flag`` shows whether the
 last window was 4 or more counts off 256. It is disarmed whenever the sequencer
-leaves the released state, on a loss of lock as on any other restart, and the
-flag falls on the next cycle. During calibration the divided clock is far from
-the reference on purpose, so the flag stays low until the next lock.
+leaves the released state. A restart by software, the enable or a lost
+reference clears the flag on the next cycle. A loss of lock instead starts a
+watch, because a frequency error of 2 % drops lock (a window 2 counts off)
+before a monitor window can read 4 counts off. Under the watch the windows are
+still judged, a raised flag is held, and the next lock ends the watch, so the
+flag rises at most once through the recalibration and is judged again in the
+new lock.
 
 Watchdog
 ^^^^^^^^

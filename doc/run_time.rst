@@ -648,10 +648,13 @@ deck run both ways.
   CPU against 200 s, with 34,456 time points either way, and the 2 GHz deck
   267 s against 293 s, with 45,104 points against 45,105. Both passed 23 of
   23 ratios with the same mc slack and the last divided edge within 1 fs.
-- **KLU in the noise budget's ring pair.** The clean ring run took 341 s
-  against 358 s and the kicked run 305 s against 318 s. Every kick's delay
-  moved by 1e-5 ps at most (largest 0.973 ps), so the jitter estimate does not
-  move. The .noise decks keep the default solver.
+- **KLU in the noise budget's ring pair**, taken out again. The clean ring
+  run took 341 s against 358 s and the kicked run 305 s against 318 s, with
+  every kick's delay within 1e-5 ps. In the whole CI run of 33bff0d, though,
+  the jitter fault's copy (Rfix written 40) stopped in the clean run's
+  operating point with "timestep too small", so the fault gave no figure
+  instead of a failing one. The same deck without KLU passed its operating
+  point. The ring pair and the .noise decks keep the default solver.
 - **Benches ordered by CPU time** in ``signoff/mbatspc.toml``, agree, model,
   lockc and loop first, so that no long bench starts last. Whether signoff
   starts benches in the file's order has not been checked, since the whole
@@ -670,7 +673,7 @@ a vctrl step, so the settling time was not shortened.
 Taken over the benches of the run of 75fba57, the power bench saves about
 270 s, KLU about 190 s on the whole-top runs (about 11,800 s of their
 analysis) and about 420 s on the three divider benches (6 % of 6970 s), and
-the ring pair about 30 s. That is about 910 s, which leaves the estimated bench
+the ring pair about 30 s (since taken out). That is about 880 s, which leaves the estimated bench
 CPU near 32,200 s, far above the 18,000 s that a 3600 s CI run on 8 cores
 needs.
 
@@ -685,3 +688,71 @@ model bench at ss 2652 s against 1600 s in the CI run of 75fba57 (``python3
 benches/model.py --corner ss --jobs 4``), with every row figure met. That
 adds about 4000 s to the estimate, so the next whole CI run is expected to
 take longer than the last, not shorter.
+
+The whole CI run of the controller, model and main-job work (clean clone of
+commit 33bff0d, 2026-12-24, 8 cores, nothing else running) took 5971 s of
+wall time and ended ``SIGNOFF FAIL``: the spec check took 4943 s with 37 of
+38 rows met (monitor_detect read 4 µs at tt and ss, ``doc/failures.rst``),
+and the jitter fault gave no figure (above). The benches' CPU times add up
+to 37,206 s against 33,120 s in the run of 75fba57, the model's finer steps
+outweighing the cuts. Each bench's own wall and CPU time as it printed them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt wall / CPU (s)
+     - ss wall / CPU (s)
+     - ff wall / CPU (s)
+   * - osc
+     - 621 / 582
+     - 743 / 732
+     - 720 / 573
+   * - prescaler
+     - - / 125
+     - - / 110
+     - - / 146
+   * - divider
+     - 1246 / 1195
+     - 1064 / 1058
+     - 1680 / 1447
+   * - divider_ends
+     - 1343 / 544
+     - 729 / 522
+     - 706 / 600
+   * - divider_frac
+     - 722 / 587
+     - 663 / 485
+     - 732 / 714
+   * - loop
+     - 1569 / 1691
+     -
+     -
+   * - power
+     - - / 262
+     -
+     -
+   * - model
+     - 2881 / 3171
+     - 2697 / 2444
+     - 2724 / 2502
+   * - lockc
+     - 1085 / 1630
+     - 1276 / 1621
+     - 996 / 1600
+   * - agree
+     - 1943 / 3146
+     - 3248 / 3039
+     - 2663 / 3341
+   * - pump
+     - 497 / 440
+     - 644 / 482
+     - 475 / 432
+   * - logic
+     - 1692 / 1263
+     -
+     -
+   * - flow
+     - 538 / 722
+     -
+     -

@@ -398,11 +398,9 @@ def ring_pair(band, vctrl, entry, period, fixture, jobs, log):
                               signals=signals if label == "clean" else ["v(ckp)", "i(vring)"],
                               nodeset=ring.bias_nodeset(header, netlist, folder))
         step = f" 0 {ring.STEP:.0e}\n"
-        if step not in text or "\n.tran " not in text:
+        if step not in text:
             raise NoiseError("the ring deck's time step line has changed")
-        # KLU took 5 % off the clean run with its edges within 0.001 ps; .noise decks keep the default solver
-        text = text.replace(step, f" 0 {KICK_STEP:.0e}\n").replace("\n.tran ", "\n.options klu\n.tran ", 1)
-        (folder / f"{label}.sp").write_text(text)
+        (folder / f"{label}.sp").write_text(text.replace(step, f" 0 {KICK_STEP:.0e}\n"))
         fresh(folder / f"{label}.txt")
         sim.ngspice(folder / f"{label}.sp", folder)
         return read_waves(folder / f"{label}.txt", signals if label == "clean" else ["v(ckp)"])

@@ -69,11 +69,11 @@ module mbatspc_ctrl (
 
     // divided-edge count and monitor
     logic [WIDTH-1:0] edges;
-    logic arm;
+    logic arm, watch;
 
     monitor #(.WIDTH(WIDTH)) frequency_monitor (
         .ref_clk(ref_clk), .ref_rst_n(ref_rst_n), .div_out(div_out), .div_rst_n(div_count_rst_n),
-        .arm(arm), .edges(edges), .count(mon_count), .flag(mon_flag), .stopped(div_stopped)
+        .arm(arm), .watch(watch), .edges(edges), .count(mon_count), .flag(mon_flag), .stopped(div_stopped)
     );
 
     // watchdog
@@ -126,7 +126,7 @@ module mbatspc_ctrl (
         .search_run(search_run), .trim_run(trim_run),
         .release_pulse(release_pulse), .released(released),
         .cal(cal), .calb(calb), .pre_low(pre_lo), .pre_mid(pre_mid), .pre_high(pre_hi),
-        .pfd_enable(pfd_en), .band(band), .icp(icp), .cal_fail(cal_fail), .arm(arm)
+        .pfd_enable(pfd_en), .band(band), .icp(icp), .cal_fail(cal_fail), .arm(arm), .watch(watch)
     );
 
     assign en = rst_n && enable;

@@ -4,8 +4,10 @@
 // is carried into the reference domain by a two-flop synchroniser, where it is
 // decoded back to binary (edges). Every 256 reference cycles the difference of
 // two samples is published, and once armed a deviation of 4 or more from 256
-// raises the flag. The band search, the trim and the lock detector take their
-// own differences of the same decoded count.
+// raises the flag. After a loss of lock the sequencer's watch keeps the windows
+// judged with a raised flag held, so the error is reported once and the flag
+// cannot toggle through the recalibration. The band search, the trim and the
+// lock detector take their own differences of the same decoded count.
 module monitor #(
     parameter int WIDTH = 12,
     parameter int WINDOW = 256,
@@ -17,6 +19,7 @@ module monitor #(
     input  logic             div_out,
     input  logic             div_rst_n,
     input  logic             arm,
+    input  logic             watch,
     output logic [WIDTH-1:0] edges,
     output logic [8:0]       count,
     output logic             flag,
@@ -75,8 +78,9 @@ module monitor #(
             if (&window_timer) begin
                 window_start <= edges;
                 count <= (window_edges > WIDTH'(511)) ? 9'd511 : window_edges[8:0];
-                flag <= arm && (window_edges <= LOW || window_edges >= HIGH);
-            end else if (!arm) begin
+                if (watch) flag <= flag || window_edges <= LOW || window_edges >= HIGH;
+                else flag <= arm && (window_edges <= LOW || window_edges >= HIGH);
+            end else if (!arm && !watch) begin
                 flag <= 1'b0;
             end
         end

@@ -49,7 +49,8 @@ module sequencer #(
     output logic [3:0] band,
     output logic [3:0] icp,
     output logic       cal_fail,
-    output logic       arm
+    output logic       arm,
+    output logic       watch
 );
 
     localparam logic [3:0] BIAS = 4'd0;
@@ -155,6 +156,7 @@ module sequencer #(
             icp <= NOMINAL_CODE;
             cal_fail <= 1'b0;
             arm <= 1'b0;
+            watch <= 1'b0;
         end else begin
             state <= next_state;
             timer <= next_timer;
@@ -186,6 +188,12 @@ module sequencer #(
             // monitor armed from the first lock in RUN, disarmed on leaving it
             if (next_state != RUN) arm <= 1'b0;
             else if (lock) arm <= 1'b1;
+
+            // A loss of lock must still be reported as a frequency error, so after
+            // one the monitor keeps judging, with a raised flag held, until the next
+            // lock arms it again. Software's restarts and the enable end the watch.
+            if (!enable || resequence || ref_lost || (next_state == RUN && lock)) watch <= 1'b0;
+            else if (arm && next_state != RUN) watch <= 1'b1;
         end
     end
 

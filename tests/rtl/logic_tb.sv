@@ -766,7 +766,9 @@ module logic_tb #(
                 expect_true(lock, "no lock after the step");
                 repeat (hold) @(posedge ref_clk);
                 expect_true(lock, "lock lost again");
-                expect_true(mon_flag_rises == quiet_mark, "monitor flag during the recalibration");
+                // the error may raise the flag once, held through the recalibration
+                expect_true(mon_flag_rises - quiet_mark <= 1, "monitor flag toggled during the recalibration");
+                expect_true(!mon_flag, "monitor flag still high in the new lock");
                 finish(name);
             end
 

@@ -107,16 +107,16 @@ On a fresh machine, the main job is
 
     bash .ci/install && make
 
-It fits the behavioural model at tt from that corner's own block runs on transistors (the 16 ring bands, the pump, the filter and the detector, a line each), then runs the lock from reset at N = 18 on the model with the controller's RTL inside. It ends with the band and trim code that the controller chose, the lock point and a verdict against the specification's 15 µs, for example (on a fresh clone, 2026-12-23, with one ngspice at a time):
+It fits the behavioural model at tt from that corner's own block runs on transistors (the 16 ring bands, the pump, the filter and the detector, a line each), then runs the lock from reset at N = 18 on the model with the controller's RTL inside. It ends with the band and trim code that the controller chose, the lock point and a verdict against the specification's 15 µs, for example (`make doc-plots DOC_PLOTS=model-lock` on a copy of the tree of commit 33bff0d, 2026-12-24, which runs the same job and writes its plot to `doc/plots`):
 
     # lock from reset at N = 18, 16 us on the model with the RTL
     band 11, trim code 3, loop released at 6.94 us
     lock point vctrl 0.375 V (mean of the last us, the fit's 0.375 V)
-    plot build/plots/model_lock_tt_n18.png, table build/plots/model_lock_tt_n18.csv
-    lock flag at 12.07 us, phase error within 20 ps from 9.24 us
+    plot doc/plots/model_lock_tt.png, table doc/plots/model_lock_tt.csv
+    lock flag at 12.07 us, phase error within 20 ps from 9.19 us
     lock time 12.07 us, limit 15 us: met
 
-That run took 731 s with one ngspice at a time (`MBATSPC_NGSPICE_SLOTS=1`), 643 s of it the fit, and by default up to six run side by side. Everything it writes stays under `build/`: the plot is `build/plots/model_lock_tt_n18.png`, with its table beside it. The plot shades the bias wait, the band search and the gain counts that set the trim, marks the release and the lock flag, and shows the band and the trim code. The phase error is clipped at ±400 ps, and the samples beyond are drawn as triangles on the edge. Another ratio or corner is set on the command line, for example `make RATIO=10 CORNER=ss` (N = 9 to 31, corners tt, ss and ff), and its plot is then `build/plots/model_lock_ss_n10.png`.
+That run took about 8.5 minutes, 337 s of it the fit, with up to six ngspice runs side by side (the default) beside other jobs. On a fresh clone of the tree before the model's step changes, with one ngspice at a time (`MBATSPC_NGSPICE_SLOTS=1`), the job took 731 s, 643 s of it the fit. Everything it writes stays under `build/`: the plot is `build/plots/model_lock_tt_n18.png`, with its table beside it. The plot shades the bias wait, the band search and the gain counts that set the trim, marks the release and the lock flag, and shows the band and the trim code. The phase error is clipped at ±400 ps, and the samples beyond are drawn as triangles on the edge. Another ratio or corner is set on the command line, for example `make RATIO=10 CORNER=ss` (N = 9 to 31, corners tt, ss and ff), and its plot is then `build/plots/model_lock_ss_n10.png`.
 
 The tests (the known-answer tests, lint, synthesis and the reset test of the controller, then `signoff run signoff/mbatspc.toml` whole) are
 
