@@ -466,7 +466,8 @@ every one of the new cases fails on the controller of commit ef60b84.
        the released state is left. After a loss of lock it keeps judging
        windows with a raised flag held until the next lock, so a frequency
        error that drops lock is still flagged (1.43 µs at tt and 2.45 µs at
-       ss in model runs of 2026-12-24) and the flag cannot toggle through the
+       ss, from the model bench's ``quiet_and_detect`` after its fit, run
+       alone from an uncommitted script on 2026-12-24; no CI run yet) and the flag cannot toggle through the
        recalibration.
      - A checker in every Icarus case counts each control's changes per
        sequence step, ``monitor_quiet_relock``, and a check in
