@@ -29,7 +29,8 @@ def main():
     band = lockrun.ring_band(entry["name"], args.jobs, "agree_ring", log=say)
     guess = lockrun.lock_guess(band)
     with ThreadPoolExecutor(2) as side:
-        pair = side.submit(lockrun.top_setup, vdd, header, netlist, folder, band.band, guess)
+        pair = side.submit(lockrun.top_setup, entry["name"], vdd, header, netlist, folder, band.band, guess,
+                           log=say)
         if args.jobs < 3:
             pair.result()
         static = side.submit(lockrun.pump_static, header, netlist, pump_folder, vdd)

@@ -22,7 +22,8 @@ def main():
 
     # band at the lock point, then the top's own open-loop pair
     band = lockrun.ring_band(entry["name"], args.jobs, "lockc_ring", log=say)
-    setup = lockrun.top_setup(vdd, header, netlist, folder, band.band, lockrun.lock_guess(band))
+    setup = lockrun.top_setup(entry["name"], vdd, header, netlist, folder, band.band, lockrun.lock_guess(band),
+                              log=say)
     preset = setup.preset
     code = lockrun.code_for(preset.kvco, vdd)
     bench_gain = float(model.ring_gain(band.coefficients, preset.vctrl))

@@ -464,7 +464,7 @@ def run_on_model(case, folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="ignored: the logic has no corner")
-    parser.add_argument("--jobs", type=int, default=2, help="simulations side by side")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations side by side")
     parser.add_argument("--only", default="", help="comma-separated case labels")
     parser.add_argument("--plant", action="store_true", help="run the model's cases on the Icarus plant too")
     args = parser.parse_args()

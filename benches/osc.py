@@ -10,13 +10,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from mbatspc import fit as fitting  # noqa: E402
 from mbatspc import ring, sim  # noqa: E402
 
 TARGET = 4.5e9
 
 
 def sweep(bands, corner_name, jobs):
-    """Tuning rows of the given bands, one transient per band."""
+    """Tuning rows of the given bands, one transient per band.
+
+    All 16 bands are the model's fit runs, so that the two benches run them once at a
+    corner under signoff (fit.ring_runs); a subset walks its bands one after another."""
+    if bands == list(fitting.model.BANDS):
+        return fitting.ring_runs(corner_name, max(1, jobs))
     if jobs <= 1:
         rows, floor = [], None
         for band in bands:

@@ -110,17 +110,23 @@ Agreement with the model (agree)
 
 The transistor top and the model each run twice from one state in lock, once
 as is and once with every reference edge from the third one on moved 20 ps
-later. Each run goes on until 46 divided edges have followed the step. With k
+later. Each run goes on until 42 divided edges have followed the step. With k
 counted from the divided edge that pairs with the first moved reference edge,
 
     e(k) = (div_step(k) - div_plain(k)) - (ref_step(k) - ref_plain(k)),
 
 so e(0) = -20 ps and e(k) settles to zero. The peak is the largest value of
-e(k) past zero for k below 46, and the residual is e(40). Up to the CI run of
+e(k) past zero for k below 42, and the residual is e(40). Up to the CI run of
 56d90d3 the runs went on to 61 edges and the peak was taken below 60; it lay at
 k = 34 to 41 on both sides at every corner there (at ff the transistors' e(k)
-stood within 0.01 ps of its peak from k = 39 to 43), so 46 edges hold it and
-save a quarter of each transistor run. The error figures
+stood within 0.01 ps of its peak from k = 39 to 43), so 46 edges held it and
+saved a quarter of each transistor run. In the CI run of 33bff0d, with 46 edges,
+the peaks lay at k = 40 (transistors) and 36 (model) at tt, 40 and 36 at ss,
+and 32 and 40 at ff, and every side's e(k) was lower at k = 41 than at its
+peak, so the runs now stop after 42 edges. Both the transistor top and the
+model run at a fixed maximum step, so the shorter runs repeat the first 42
+edges of the longer ones and give the same peak and residual; the next whole CI
+run shows whether they did. The error figures
 are \|model - transistors\| / \|transistors\| x 100. The bench fails when
 the two runs of a side differ by more than 0.05 ps at any divided edge before
 the step.

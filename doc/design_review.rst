@@ -548,7 +548,11 @@ every one of the new cases fails on the controller of commit ef60b84.
        transients, the power bench's shorter window and benches started
        longest first save about 910 s of bench CPU, measured bench by bench
        (``doc/run_time.rst``), against the roughly 15,000 s that a run under
-       an hour needs. Listed in ``signoff/pending`` as ci-time.
+       an hour needs. The model's short steps at one crossing a divided
+       cycle, 42 agreement edges, and runs made once for two benches (the
+       lock-point band and open-loop pair of lockc and agree, the ring's 16
+       bands of osc and model) are estimated at about 5000 s more. Listed
+       in ``signoff/pending`` as ci-time.
      - The CI wall time recorded in ``doc/run_time.rst``.
 
 Fractional mode

@@ -82,12 +82,51 @@ crossing, the N = 18 lock run at tt took 4.25 million accepted points and
 ef60b84. Only the crossing that makes the prescaler's output rise while tc is
 high can launch a divided edge, and a late edge anywhere else moves only the
 prescaler's internal state, a fifth of a period at most. The ring therefore
-takes the short steps only while its input ``fine`` (tc through a bridge) is
+took the short steps only while its input ``fine`` (tc through a bridge) was
 high, three or four crossings in each divided cycle. That run then took 158 s
 of CPU with the same figures, and the known-answer test gave the same edge
 errors with 2.2 (N = 10) and 3.0 (N = 18) times fewer time points (one run
 each, 2026-12-23). The agreement figures at a 5 ps step stayed the same at tt
 and ss and moved by 0.01 ps at ff (``doc/agreement.rst``).
+
+Of those three or four crossings only one raises the prescaler's output, the one
+that comes while q1 is high and q2 low, so ``fine`` is now tc and q1 and not q2,
+one crossing in each divided cycle. We reran the N = 18 lock deck at tt from the
+CI run of 33bff0d (its fit, stimulus and controller image) on 2026-12-24, four
+runs side by side on a loaded machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``fine``
+     - Accepted points
+     - Rejected points
+     - Analysis time (s)
+     - Largest change of a divided edge against tc (ps)
+   * - tc (the deck of 33bff0d)
+     - 1,172,105
+     - 173,739
+     - 218
+     -
+   * - tc and q1 and not q2
+     - 724,251
+     - 74,567
+     - 158
+     - 0.259 (6 to 10 µs), 0.014 (10 to 12 µs), 0 from 12 µs
+   * - never (tnear = 0)
+     - 520,730
+     - 23,951
+     - 107
+     - 0.05 on every edge to 6 µs, 0.309 (6 to 10 µs), 0 from 12 µs
+
+All three raised the lock flag at 12.08606 µs with the same 4582 divided edges.
+The edges that moved lie in the band search and the gain counts, where a few
+hundredths of a picosecond change which ring step a later edge falls on; from
+lock on the edges agree to the printed digit. A run with the default minbreak
+gave the same points as minbreak = 1e-15 (1,172,199 against 1,172,105), and a
+coarser bound of a fifth of a cycle raised the count (``coarse`` = 3: 1,240,165
+points), so neither was taken. The known-answer test of the divided edges passes
+at N = 10 and 18 with the new gate.
 
 Divider and detector
 ~~~~~~~~~~~~~~~~~~~~

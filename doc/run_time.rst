@@ -756,3 +756,63 @@ outweighing the cuts. Each bench's own wall and CPU time as it printed them:
      - 538 / 722
      -
      -
+
+The CI run of 8939000 and the logic bench's time-out
+----------------------------------------------------
+
+The next submission (commit 8939000, the monitor's watch on top of 33bff0d)
+failed in CI after 6324 s. The part of its output that could be read names
+only the faults check, where the lock-detector fault could catch nothing
+because ``spec:logic_bench`` failed without the fault too; which spec rows
+failed was not in that part. On a clean clone of 8939000 on this machine the
+logic bench (``python3 benches/logic.py --jobs 2``, 2026-12-24, beside other
+runs) passed all 30 cases in 885 s of wall time and 1719 s of CPU. In the CI
+run of 33bff0d it had taken 1692 s of wall time against its 30-minute
+time-out, so the likely cause is that time-out under the load of the whole
+run; it was not confirmed, since the failing run's log is not here. The
+bench's time-out is now 60 minutes and it runs three cases at once.
+
+Cuts after the run of 33bff0d
+-----------------------------
+
+Each change was measured alone at tt on 2026-12-24, on a copy of the working
+tree, with two to four other ngspice runs of ours on the machine.
+
+- **Short model steps at one crossing a divided cycle.** The ring's ``fine``
+  input is now tc and q1 and not q2, the one crossing that raises the
+  prescaler's output while tc is high, instead of tc alone (three or four
+  crossings). On the N = 18 lock deck of the CI run of 33bff0d this cut the
+  accepted points from 1,172,105 to 724,251 and the analysis from 218 to
+  158 s, with the lock flag at the same instant and every divided edge from
+  lock on the same to the printed digit (``doc/model.rst``). The model bench
+  at tt (``python3 benches/model.py --corner tt --jobs 3``) then gave every
+  figure of that CI run again except bw_min_mhz 5.224 against 5.242,
+  bw_max_mhz 5.321 against 5.333 and peaking_db 0.3909 against 0.3906, and
+  detect_us 1.428 against 4 from the monitor's watch. Its model runs took
+  1243 s of analysis against 1493 s, the 66 µs quiet run 448 against 544 s.
+- **Agreement runs of 42 edges after the step** in place of 46
+  (``doc/agreement.rst``), about 8 % of each of the six whole-top step runs,
+  some 600 s of CPU over the three corners.
+- **One lock-point band and open-loop pair for lockc and agree.** Both benches
+  fit the same ring band around the N = 10 lock point and run the same
+  open-loop pair of the whole top at a corner. Under signoff the first bench
+  to reach each of them runs it under a file lock in signoff's run folder and
+  the other reads its result (``sim.shared``, keyed by the arguments, the
+  corner header and netlist less their comment lines, and every source file).
+  Run as two processes with signoff's folders, header and netlists of the
+  CI run of 33bff0d at tt, the first took 594 s of CPU for the band and the
+  pair, and the second 0.8 s, with the same band 4, preset 0.383049 V and
+  2.1015 GHz/V as that CI run. A bench run by hand computes its own.
+- **One run of the ring's 16 bands for osc and model.** The osc bench now
+  takes its rows from the model fit's ring runs (``fit.ring_runs``, shared in
+  the same way), whose window floors come from bands 0, 8 and 15 rather than
+  from the band below. ``python3 benches/osc.py --corner tt --jobs 3`` gave
+  fmin_ghz 1.4927 and tuning_min_pct 20.53 as in the CI run of 33bff0d,
+  fmax_ghz 6.6285 against 6.6283, overlap_min_pct 58.43 against 58.47,
+  kvco_ghz_per_v 3.4634 against 3.4612 and power_mw 3.0071 against 3.0095.
+  In CI the model bench starts after the osc bench has finished, so its fit
+  no longer runs the 16 bands (fit_s 1004 s at tt in the CI run of 33bff0d).
+
+Together these are expected to save roughly 5000 s of the 37,206 s of bench
+CPU of the run of 33bff0d, which still leaves the run well above 3600 s of wall
+time; the next whole CI run gives the figure.

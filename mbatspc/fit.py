@@ -64,11 +64,19 @@ def fit_band(vctrls, frequencies):
     return [float(c) for c in coefficients], residual
 
 
-def ring_runs(corner_name, jobs=3, points=RING_POINTS):
+def ring_runs(corner_name, jobs=3, points=RING_POINTS, log=print):
     """Rows of ring.run_band for all 16 bands, up to jobs transients side by side, one folder each.
 
     Bands 0, 8 and 15 run first, and the others take their window floor from a geometric
-    line through those three, which keeps their windows near four measured periods."""
+    line through those three, which keeps their windows near four measured periods. The
+    osc and model benches both need these rows at a corner, so they run once for both
+    (sim.shared); jobs sets only how many run at once."""
+    entry = sim.corner(corner_name)
+    return sim.shared("ring_runs", entry["name"], [float(p) for p in points], sim.corner_texts(entry),
+                      lambda: _ring_runs(corner_name, jobs, points), log)
+
+
+def _ring_runs(corner_name, jobs, points):
     lock = threading.Lock()
     free = list(range(jobs))
 
@@ -376,7 +384,7 @@ def measure(corner_name=None, jobs=3, log=print):
     with ThreadPoolExecutor(2) as side:
         pump_job = side.submit(pump_static, header, netlist, folder, vdd)
         divider = side.submit(divider_delay, header, netlist, folder, vdd)
-        rows = ring_runs(entry["name"], jobs)
+        rows = ring_runs(entry["name"], jobs, log=log)
         sweep, currents, taps, preset, branch = pump_job.result()
     coefficients, residual = fit_ring(rows)
     log(f"# ring: 16 bands at {len(RING_POINTS)} points, worst cubic residual {residual * 100:.3f} %")

@@ -31,8 +31,9 @@ PHASE_STEP = 20e-12
 AGREE_STEP = 5e-12
 STEP_EDGE = 2             # reference edges in lock before the step
 # divided edges kept from the step on: the residual is e(40), and the far-side peak lay at
-# k = 34 to 41 on both sides at every corner in the CI run of 56d90d3, which ran 61
-AFTER = 46
+# k = 32 to 40 on both sides at every corner in the CI run of 33bff0d, each side's e(k)
+# lower at k = 41 than at its peak (doc/agreement.rst)
+AFTER = 42
 SPLIT_SAMPLE = 2e-12
 # With the transistor pump on vctrl, maximum steps of 50, 10 and 5 ps each stopped some
 # trial run with "timestep too small" at the end of a pump pulse, with trap or gear at the
@@ -55,6 +56,7 @@ class Band:
     coefficients: list
     residual: float
     rows: list
+    runs: list
 
 
 def nominal_band(target):
@@ -64,7 +66,17 @@ def nominal_band(target):
 def ring_band(corner_name, jobs, name, target=RATIO * FREF, log=print):
     """The band whose curve passes target nearest vmid, with its neighbours run, and its cubic.
 
-    Each band runs at the ring bench's five points with its loop loads and the bias block."""
+    Each band runs at the ring bench's five points with its loop loads and the bias block.
+    lockc and agree ask for the same band at a corner, so it runs once for both (shared)."""
+    entry = sim.corner(corner_name)
+    band = sim.shared("ring_band", entry["name"], (target, jobs), sim.corner_texts(entry),
+                      lambda: _ring_band(corner_name, jobs, name, target), log)
+    log(f"# ring: bands {sorted(band.runs)} run, band {band.band} chosen, cubic residual "
+        f"{band.residual * 100:.3f} %")
+    return band
+
+
+def _ring_band(corner_name, jobs, name, target):
     rows = {}
 
     def run(bands):
@@ -92,8 +104,7 @@ def ring_band(corner_name, jobs, name, target=RATIO * FREF, log=print):
         run(missing)
     v, f = ring.curves(rows[band])[band]
     coefficients, residual = fitting.fit_band(v, f)
-    log(f"# ring: bands {sorted(rows)} run, band {band} chosen, cubic residual {residual * 100:.3f} %")
-    return Band(band, coefficients, residual, rows[band])
+    return Band(band, coefficients, residual, rows[band], sorted(rows))
 
 
 def lock_guess(band):
@@ -163,11 +174,17 @@ class TopSetup:
         return edges
 
 
-def top_setup(vdd, header, netlist, folder, band, guess, workers=2):
-    """The bench's own open-loop pair on the whole top, from a guess of the lock point."""
-    extra = top.ring_start(header, netlist, folder)
-    preset = top.open_pair(folder, header, netlist, band, guess, vdd, RATIO * FREF, STEP_PS, extra,
-                           workers=workers)
+def top_setup(corner_name, vdd, header, netlist, folder, band, guess, workers=2, log=print):
+    """The open-loop pair on the whole top, from a guess of the lock point; lockc and agree
+    place the same pair at a corner, so it runs once for both (shared)."""
+    def compute():
+        extra = top.ring_start(header, netlist, folder)
+        return top.open_pair(folder, header, netlist, band, guess, vdd, RATIO * FREF, STEP_PS, extra,
+                             workers=workers), extra
+
+    texts = (Path(header).read_text(), Path(netlist).read_text())
+    preset, extra = sim.shared("open_pair", corner_name, (vdd, band, guess, STEP_PS, workers), texts, compute,
+                               log)
     return TopSetup(header, netlist, folder, vdd, band, preset, extra)
 
 

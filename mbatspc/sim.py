@@ -2,7 +2,9 @@
 
 import contextlib
 import fcntl
+import hashlib
 import os
+import pickle
 import random
 import subprocess
 import tempfile
@@ -156,6 +158,63 @@ def context(name, corner_name=None):
         init.mkdir(exist_ok=True)
         (init / ".spiceinit").write_text(spiceinit_text())
     return entry, header, netlist, folder
+
+
+# runs that several benches make alike at a corner
+# the sources that shape these runs; a change to any of them gives a new key
+SHARED_SOURCES = ("mbatspc", "model", "rtl", "spice")
+
+
+def corner_texts(entry):
+    """The corner header and the cells' netlist as a bench reads them: signoff's, else our own."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    return (header_text(entry),)
+
+
+def shared_key(kind, corner_name, parts, texts):
+    """A digest of what a shared result depends on: its arguments, the corner header and
+    netlist as read, less their comment lines, and every source file of the runs."""
+    digest = hashlib.sha256()
+    # comment lines differ between benches (signoff names the bench atop its netlist)
+    texts = ["\n".join(line for line in text.splitlines() if not line.startswith("*")) for text in texts]
+    for item in (kind, corner_name, repr(parts), *texts):
+        digest.update(item.encode())
+        digest.update(b"\0")
+    for top_folder in SHARED_SOURCES:
+        for path in sorted((ROOT / top_folder).rglob("*")):
+            if path.is_file() and path.suffix in (".py", ".sp", ".va", ".sv", ".v", ".spice", ".toml"):
+                digest.update(str(path.relative_to(ROOT)).encode())
+                digest.update(path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def shared(kind, corner_name, parts, texts, compute, log=print):
+    """compute() once for all benches of one signoff run that ask with the same key (lockc and
+    agree for their lock point, osc and model for the ring's 16 bands): the
+    first runs it under a file lock, and the others wait for it and read its result. A
+    bench that dies releases the lock with its process, and the next one runs compute
+    itself. The results lie in signoff's run folder, which every signoff run empties;
+    a bench run by hand computes its own."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        return compute()
+    folder = Path(os.environ["SIGNOFF_DIR"]).parents[1] / "shared"
+    folder.mkdir(parents=True, exist_ok=True)
+    key = shared_key(kind, corner_name, parts, texts)
+    result = folder / f"{kind}_{corner_name}_{key}.pickle"
+    with open(folder / f"{kind}_{corner_name}_{key}.lock", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            if result.exists():
+                log(f"# {kind}: read from {result.name}, which another bench ran at this corner")
+                return pickle.loads(result.read_bytes())
+            value = compute()
+            part = result.with_suffix(f".{os.getpid()}.part")
+            part.write_bytes(pickle.dumps(value))
+            part.replace(result)
+            return value
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
 
 
 def ngspice(deck, folder, timeout=None):

@@ -85,9 +85,13 @@ asc_ff1 sn1 q2 null ~div_rst_n sc1 null flop
 * divider's measured delay
 adiv tc q2 null ~div_rst_n div_d null divflop
 
-* Only the ring crossings while tc is high can launch a divided edge, so the ring keeps
-* its fine steps after a crossing for those alone
-afine [tc] [fine_a] toanalog
+* Only one ring crossing in a divided period launches a divided edge: the one that
+* raises pout (q2) while tc is high, which comes while q1 is high and q2 low. The ring
+* keeps its fine steps after a crossing for that one alone; on every crossing while tc
+* was high they cost 2.3 times the time points of a lock run at N = 18 (doc/run_time.rst)
+afine_g [tc q1 ~q2] fine_d and3
+.model and3 d_and(rise_delay=2e-12 fall_delay=2e-12)
+afine [fine_d] [fine_a] toanalog
 
 * detector: two flops and a delayed reset; pfd_en low holds both reset
 apfd_up ones ref_d null pfd_clear up_d null pfd_flop

@@ -87,9 +87,9 @@ module ring_phase(vctrl, band0, band1, band2, band3, en, offset, fine, ckp);
     // taken from the phase before Newton's last update, which can lie a few hundredths
     // of a ps past a crossing that the accepted point has not reached; a free step from
     // there put the edge up to a whole maximum step late. So while fine is high (the
-    // crossings that can launch a divided edge) steps stay short until tnear past each
-    // crossing, doubling from tfine. Elsewhere a late edge moves no divided edge, and
-    // the short steps would cost about ten time points a cycle.
+    // one crossing in a divided cycle that launches its edge) steps stay short until
+    // tnear past the crossing, doubling from tfine. Elsewhere a late edge moves no
+    // divided edge, and the short steps would cost about ten time points a cycle.
     cycles = V(phase);
     fraction = cycles - floor(cycles);
     if (f > 0) begin

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from mbatspc import lockrun, ring
+from mbatspc import lockrun, ring, sim
 
 
 def fake_ring(scale):
@@ -29,3 +29,26 @@ def test_band_search_finds_the_band_nearest_vmid(monkeypatch, scale, expected):
     assert found.band == expected
     assert len(calls) == len(set(calls))
     assert {found.band - 1, found.band + 1} & set(ring.BANDS) <= set(calls)
+
+
+def test_shared_runs_once_a_key_under_signoff(monkeypatch, tmp_path):
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return {"value": len(calls)}
+
+    # by hand, every bench computes its own
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert sim.shared("probe", "tt", (1,), ("x",), compute, log=lambda line: None) == {"value": 1}
+    assert sim.shared("probe", "tt", (1,), ("x",), compute, log=lambda line: None) == {"value": 2}
+    # under signoff, a second bench with the same key reads the first one's result
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "lockc" / "tt"))
+    calls.clear()
+    first = sim.shared("probe", "tt", (1,), ("* bench lockc\nx",), compute, log=lambda line: None)
+    second = sim.shared("probe", "tt", (1,), ("* bench agree\nx",), compute, log=lambda line: None)
+    assert first == second == {"value": 1}
+    assert (tmp_path / "spec" / "shared").is_dir()
+    # another argument or another netlist is another key
+    assert sim.shared("probe", "tt", (2,), ("x",), compute, log=lambda line: None) == {"value": 2}
+    assert sim.shared("probe", "tt", (1,), ("y",), compute, log=lambda line: None) == {"value": 3}
