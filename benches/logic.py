@@ -390,7 +390,8 @@ def model_case(case, folder):
 def compile_bench(folder, ideal=False):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / ("logic_tb_ideal.vvp" if ideal else "logic_tb.vvp")
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", "logic_tb", f"-Plogic_tb.IDEAL={int(ideal)}"]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-o", str(image), "-s", "logic_tb",
+               f"-Plogic_tb.IDEAL={int(ideal)}"]
     command += [str(p) for p in RTL + BENCH]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():

@@ -32,9 +32,18 @@ def main():
     vdd = entry["vdd"]
     target = RATIO * FREF
 
-    # band and first guess from the ring bench
-    band, guess = args.band, args.vctrl
-    if band is None or guess is None:
+    if args.band is None and args.vctrl is None:
+        # the lock point's band and open-loop pair of the lockc and agree benches, which
+        # signoff's run makes once for all three at a corner (sim.shared)
+        from mbatspc import lockrun
+        lockrun.STEP_PS = float(args.step_ps)
+        found = lockrun.ring_band(entry["name"], 3, "loop_ring")
+        setup = lockrun.top_setup(entry["name"], vdd, header, netlist, folder, found.band,
+                                  lockrun.lock_guess(found))
+        band, preset, extra = found.band, setup.preset, setup.extra
+    else:
+        # band and first guess as given, else from the ring bench
+        band, guess = args.band, args.vctrl
         from mbatspc import ring
         if band is None:
             band = ring.best_band(target, entry["name"])
@@ -43,10 +52,9 @@ def main():
             guess = ring._crossing(ring.WINDOW, ring.tuning(band, ring.WINDOW, entry["name"]), target)
             if guess is None:
                 raise sim.SimulationError(f"band {band} does not reach {target:.4e} Hz")
-
-    # preset from two open-loop runs of this very deck
-    extra = ring_start(header, netlist, folder)
-    preset = top.open_pair(folder, header, netlist, band, guess, vdd, target, args.step_ps, extra)
+        # preset from two open-loop runs of this very deck
+        extra = ring_start(header, netlist, folder)
+        preset = top.open_pair(folder, header, netlist, band, guess, vdd, target, args.step_ps, extra)
     vctrl, kvco, f0, predicted = preset.vctrl, preset.kvco, preset.frequency, preset.predicted
 
     # pump code from the gain the pair measured, by the controller's trim rule

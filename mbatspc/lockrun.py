@@ -183,8 +183,8 @@ def top_setup(corner_name, vdd, header, netlist, folder, band, guess, workers=2,
                              workers=workers), extra
 
     texts = (Path(header).read_text(), Path(netlist).read_text())
-    preset, extra = sim.shared("open_pair", corner_name, (vdd, band, guess, STEP_PS, workers), texts, compute,
-                               log)
+    parts = (vdd, band, guess, float(STEP_PS), workers)
+    preset, extra = sim.shared("open_pair", corner_name, parts, texts, compute, log)
     return TopSetup(header, netlist, folder, vdd, band, preset, extra)
 
 

@@ -23,7 +23,8 @@ module ideal_plant #(
 
     localparam real LOCKED_DELAY = 0.01;
 
-    real coefficient [16][4];
+    `include "band_curves.svh"
+
     real vctrl = 0.35;
     real phase = 0.0;
     real last_ref = 0.0;
@@ -38,33 +39,13 @@ module ideal_plant #(
     logic settled_reach = 1'b0;
 
     initial begin
-        string path;
-        int file, items;
-        real a0, a1, a2, a3;
-        if (!$value$plusargs("bands=%s", path)) $fatal(1, "ideal_plant: no +bands file");
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "ideal_plant: cannot open %s", path);
-        for (int index = 0; index < 16; index++) begin
-            items = $fscanf(file, "%f %f %f %f\n", a0, a1, a2, a3);
-            coefficient[index][0] = a0;
-            coefficient[index][1] = a1;
-            coefficient[index][2] = a2;
-            coefficient[index][3] = a3;
-            if (items != 4) $fatal(1, "ideal_plant: band %0d unreadable in %s", index, path);
-        end
-        $fclose(file);
+        read_bands("ideal_plant");
         div_out = 1'b0;
     end
 
-    // cubic over the window, straight beyond it (GHz)
+    // the band's curve at vctrl, in the units the plant counts in
     function automatic real frequency(input int code, input real voltage);
-        real x, bounded, curve, slope;
-        x = (voltage - 0.35) / 0.15;
-        bounded = (x > 1.0) ? 1.0 : (x < -1.0) ? -1.0 : x;
-        curve = coefficient[code][0] + coefficient[code][1] * bounded + coefficient[code][2] * bounded * bounded
-                 + coefficient[code][3] * bounded * bounded * bounded;
-        slope = coefficient[code][1] + 2.0 * coefficient[code][2] * bounded + 3.0 * coefficient[code][3] * bounded * bounded;
-        return (curve + slope * (x - bounded)) * 1e-9;
+        return band_frequency(code, voltage) * 1e-9;
     endfunction
 
     // reference period from its rises

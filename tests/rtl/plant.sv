@@ -29,7 +29,8 @@ module plant #(
     localparam real TAP_RESISTANCE = 500.0;
     localparam real VDD = 0.7;
 
-    real coefficient [16][4];
+    `include "band_curves.svh"
+
     real vctrl = 0.35;
     real v1 = 0.35;
     real phase = 0.0;
@@ -42,21 +43,7 @@ module plant #(
     logic half = 1'b0;
 
     initial begin
-        string path;
-        int file, items;
-        real a0, a1, a2, a3;
-        if (!$value$plusargs("bands=%s", path)) $fatal(1, "plant: no +bands file");
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "plant: cannot open %s", path);
-        for (int index = 0; index < 16; index++) begin
-            items = $fscanf(file, "%f %f %f %f\n", a0, a1, a2, a3);
-            coefficient[index][0] = a0;
-            coefficient[index][1] = a1;
-            coefficient[index][2] = a2;
-            coefficient[index][3] = a3;
-            if (items != 4) $fatal(1, "plant: band %0d unreadable in %s", index, path);
-        end
-        $fclose(file);
+        read_bands("plant");
         if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
         div_out = 1'b0;
         up_since = 0.0;
@@ -66,15 +53,9 @@ module plant #(
         step_start = 0.0;
     end
 
-    // cubic over the window, straight beyond it
+    // the band's curve at vctrl, in the units the plant counts in
     function automatic real frequency(input int code, input real voltage);
-        real x, bounded, curve, slope;
-        x = (voltage - 0.35) / 0.15;
-        bounded = (x > 1.0) ? 1.0 : (x < -1.0) ? -1.0 : x;
-        curve = coefficient[code][0] + coefficient[code][1] * bounded + coefficient[code][2] * bounded * bounded
-                 + coefficient[code][3] * bounded * bounded * bounded;
-        slope = coefficient[code][1] + 2.0 * coefficient[code][2] * bounded + 3.0 * coefficient[code][3] * bounded * bounded;
-        return (curve + slope * (x - bounded)) * (1.0 + offset);
+        return band_frequency(code, voltage) * (1.0 + offset);
     endfunction
 
     // detector, reset at once

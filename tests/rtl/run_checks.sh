@@ -44,7 +44,7 @@ failures=$(sed -n 's/^mash_failures = \([0-9]*\)$/\1/p' "$out/mash.log")
 [ "$failures" -eq 0 ] || exit 1
 
 echo "== icarus fractional-mode test on the plant"
-iverilog -g2012 -o "$out/fractional.vvp" -s fractional_tb rtl/*.sv tests/rtl/plant.sv tests/rtl/fractional_tb.sv
+iverilog -g2012 -I tests/rtl -o "$out/fractional.vvp" -s fractional_tb rtl/*.sv tests/rtl/plant.sv tests/rtl/fractional_tb.sv
 vvp -n "$out/fractional.vvp" +bands=tests/cases/bands_graded.txt | tee "$out/fractional.log"
 failures=$(sed -n 's/^frac_failures = \([0-9]*\)$/\1/p' "$out/fractional.log")
 [ -n "$failures" ] || { echo "the fractional-mode test printed no count"; exit 1; }
