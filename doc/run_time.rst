@@ -813,6 +813,15 @@ tree, with two to four other ngspice runs of ours on the machine.
   In CI the model bench starts after the osc bench has finished, so its fit
   no longer runs the 16 bands (fit_s 1004 s at tt in the CI run of 33bff0d).
 
+- **The loop bench takes the same band and pair at tt.** It used to find its
+  band from three-point ring runs and its first guess from a five-point run,
+  then ran its own open-loop pair. It now asks for the band and the pair that
+  lockc and agree use. ``python3 benches/loop.py --corner tt`` (2026-12-24,
+  beside the start of a whole CI run) gave the preset 0.383049 V against
+  0.383044 V, 2.1015 against 2.0969 GHz/V, code 2 as before, and
+  lock_error_ps 11.358 against 11.179 in the CI run of 33bff0d. The lock run
+  itself is unchanged.
+
 Together these are expected to save roughly 5000 s of the 37,206 s of bench
 CPU of the run of 33bff0d, which still leaves the run well above 3600 s of wall
 time; the next whole CI run gives the figure.

@@ -11,6 +11,8 @@ from . import model, ring, sim
 
 FREF = model.FREF
 RING_POINTS = np.array(ring.WINDOW)
+# the cells a ring band's deck instantiates: the ring, its bias, and its loads
+RING_CELLS = ("bias", "vco", "prescaler34", "outbuf")
 PUMP_CODES = (0, 5, 15)
 NOMINAL_CODE = 5
 TRIM_TARGET = 1044
@@ -72,7 +74,7 @@ def ring_runs(corner_name, jobs=3, points=RING_POINTS, log=print):
     osc and model benches both need these rows at a corner, so they run once for both
     (sim.shared); jobs sets only how many run at once."""
     entry = sim.corner(corner_name)
-    return sim.shared("ring_runs", entry["name"], [float(p) for p in points], sim.corner_texts(entry),
+    return sim.shared("ring_runs", entry["name"], [float(p) for p in points], sim.corner_texts(entry, RING_CELLS),
                       lambda: _ring_runs(corner_name, jobs, points), log)
 
 

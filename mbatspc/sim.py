@@ -165,11 +165,54 @@ def context(name, corner_name=None):
 SHARED_SOURCES = ("mbatspc", "model", "rtl", "spice")
 
 
-def corner_texts(entry):
-    """The corner header and the cells' netlist as a bench reads them: signoff's, else our own."""
+def corner_texts(entry, cells=None):
+    """The corner header and the cells' netlist as a bench reads them: signoff's, else our own.
+
+    With cells, the netlist is cut down to those subcircuits and the ones they instantiate,
+    since signoff gives each bench only the cells it names (osc four, model eight)."""
     if os.environ.get("SIGNOFF_HEADER"):
-        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        if cells:
+            netlist = subckt_closure(netlist, cells)
+        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), netlist)
     return (header_text(entry),)
+
+
+def subckt_closure(text, roots):
+    """The .subckt blocks of text named in roots and every block they instantiate, by name;
+    a root that text does not define stands as a line of its own, so it still sets the key."""
+    blocks, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+
+    def children(name):
+        logical = []
+        for line in blocks[name][1:]:
+            if line.startswith("+") and logical:
+                logical[-1] += " " + line[1:]
+            else:
+                logical.append(line)
+        for line in logical:
+            words = [w for w in line.split() if "=" not in w]
+            if len(words) > 1 and words[0][0] in "xX":
+                yield words[-1].lower()
+
+    seen, stack = set(), [r.lower() for r in roots]
+    while stack:
+        name = stack.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        if name in blocks:
+            stack.extend(children(name))
+    return "\n".join("\n".join(blocks[n]) if n in blocks else f"* no subcircuit {n}" for n in sorted(seen))
 
 
 def shared_key(kind, corner_name, parts, texts):

@@ -52,3 +52,26 @@ def test_shared_runs_once_a_key_under_signoff(monkeypatch, tmp_path):
     # another argument or another netlist is another key
     assert sim.shared("probe", "tt", (2,), ("x",), compute, log=lambda line: None) == {"value": 2}
     assert sim.shared("probe", "tt", (1,), ("y",), compute, log=lambda line: None) == {"value": 3}
+
+
+def test_subckt_closure_keeps_what_the_roots_reach():
+    text = """* cells of one bench
+.subckt leaf a b
+Nn a b 0 0 nmos_rvt l=20n nfin=1
+.ends leaf
+.subckt mid a b
+xl a b
++ leaf
+.ends mid
+.subckt top a b
+xm a b mid w=2
+.ends top
+.subckt other a b
+xl a b leaf
+.ends other
+"""
+    kept = sim.subckt_closure(text, ["top"])
+    assert [line.split()[1] for line in kept.splitlines() if line.startswith(".subckt")] == ["leaf", "mid", "top"]
+    # a netlist with more cells gives the same text for the same roots
+    assert sim.subckt_closure(text + ".subckt extra a\n.ends extra\n", ["top"]) == kept
+    assert "* no subcircuit absent" in sim.subckt_closure(text, ["absent"])
