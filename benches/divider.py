@@ -4,6 +4,7 @@
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -180,6 +181,7 @@ def main():
     parser.add_argument("--frequencies", default=None, help="comma-separated GHz, for a quick look")
     parser.add_argument("--no-ends", action="store_true", help="leave out the band search's two ends")
     parser.add_argument("--ends-only", action="store_true", help="run the band search's two ends alone")
+    parser.add_argument("--jobs", type=int, default=3, help="inputs run side by side, each in a folder of its own")
     parser.add_argument("--fractional", action="store_true",
                         help="run only the fractional-mode sequence, a new ratio every output cycle")
     args = parser.parse_args()
@@ -199,45 +201,73 @@ def main():
 
     began_all = time.time()
 
-    # the band search's two ends, from the ring at this corner
+    # the grid or fractional inputs, then the band search's two ends, from the ring at this corner
     inputs = [(f"f{ghz:g}".replace(".", "p"), ghz, "grid") for ghz in frequencies]
     if args.fractional:
         inputs = [(f"frac{ghz:g}".replace(".", "p"), ghz, "fractional") for ghz in FRACTIONAL_GHZ]
     if not args.no_ends:
-        for end, (band, vctrl) in ENDS.items():
-            row = ring.run_band(band, [vctrl], entry["name"], name="divider")[0]
-            inputs.append((f"end_{end}", row["frequency"] / 1e9, end))
-            print(f"# band {band} at {vctrl:.2f} V: {row['frequency'] / 1e9:.4f} GHz")
+        inputs += [(f"end_{end}", None, end) for end in ENDS]
 
-    total, ends_ok, high_min, power, mc_slack, reset_faults = 0, 0, np.inf, None, np.inf, 0
-    frac_ok, frac_cycles = 0, 0
-    for name, ghz, kind in inputs:
+    def run_input(item):
+        """One input's deck in a folder of its own, so that inputs can run side by side."""
+        name, ghz, kind = item
+        lines = []
+        place = Path(folder) / name
+        place.mkdir(parents=True, exist_ok=True)
+        if ghz is None:
+            band, vctrl = ENDS[kind]
+            row = ring.run_band(band, [vctrl], entry["name"], name=f"divider_{kind}")[0]
+            ghz = row["frequency"] / 1e9
+            lines.append(f"# band {band} at {vctrl:.2f} V: {ghz:.4f} GHz")
         frequency = ghz * 1e9
         period = 1 / frequency
         ratios = fractional_ratios() if kind == "fractional" else RATIOS
         starts, stop = schedule(period, ratios)
-        deck = folder / f"{name}.sp"
-        waves = folder / f"{name}.txt"
+        deck = place / f"{name}.sp"
+        waves = place / f"{name}.txt"
         began = time.time()
         for steps in STEPS_PER_PERIOD:
             deck.write_text(deck_text(header, netlist, entry, frequency, starts, stop, waves.name, pfd, steps, ratios))
             try:
-                sim.ngspice(deck, folder)
+                sim.ngspice(deck, place)
                 break
             except sim.SimulationError as error:
                 if "timestep too small" not in str(error).lower() or steps == STEPS_PER_PERIOD[-1]:
                     raise
-                print(f"# {ghz:.4g} GHz: Newton failed at a maximum step of T/{steps}, run again finer")
+                lines.append(f"# {ghz:.4g} GHz: Newton failed at a maximum step of T/{steps}, run again finer")
         data = read_waves(waves, SIGNALS)
         t = data["time"]
         results, high = judge(t, data["v(dout)"], vdd, period, starts, stop, ratios)
         from_sample, from_pout = mc_delay(t, data["v(ck)"], data["v(xdut.pout)"], data["v(xdut.mc)"], vdd)
-        if kind in ("grid", "fractional"):
-            mc_slack = min(mc_slack, 3 * period - from_sample)
-
         # reset holds dout low and mc low, with the prescaler running
         held = (t > 0.5 * RELEASE) & (t < RELEASE)
-        reset_faults += int(np.any(data["v(dout)"][held] > 0.2 * vdd) or np.any(data["v(xdut.mc)"][held] > 0.2 * vdd))
+        fault = int(np.any(data["v(dout)"][held] > 0.2 * vdd) or np.any(data["v(xdut.mc)"][held] > 0.2 * vdd))
+        missed = [r for r, ok in zip(ratios, results) if not ok]
+        lines.append(f"# {ghz:.4g} GHz ({kind}): {sum(results)} of {len(ratios)} ratios"
+                     + (f", missed {missed}" if missed else "")
+                     + f", mc {from_pout * 1e12:.0f} ps after pout, {from_sample * 1e12:.0f} ps after the"
+                     f" sampling edge, {time.time() - began:.0f} s")
+        power = None
+        if kind == "grid" and ghz == max(frequencies):
+            window = t > starts[1]
+            current = -data["i(vdiv)"][window]
+            power = np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
+        return dict(ghz=ghz, kind=kind, results=results, high=high, slack=3 * period - from_sample, fault=fault,
+                    power=power, lines=lines)
+
+    with ThreadPoolExecutor(max(1, min(args.jobs, len(inputs)))) as pool:
+        done = list(pool.map(run_input, inputs))
+
+    total, ends_ok, high_min, power, mc_slack, reset_faults = 0, 0, np.inf, None, np.inf, 0
+    frac_ok, frac_cycles = 0, 0
+    ends = {}
+    for result in done:
+        for line in result["lines"]:
+            print(line)
+        kind, results = result["kind"], result["results"]
+        if kind in ("grid", "fractional"):
+            mc_slack = min(mc_slack, result["slack"])
+        reset_faults += result["fault"]
         if kind == "grid":
             total += sum(results)
         elif kind == "fractional":
@@ -245,16 +275,10 @@ def main():
             frac_cycles += len(results)
         else:
             ends_ok += sum(results)
-        high_min = min(high_min, high)
-        missed = [r for r, ok in zip(ratios, results) if not ok]
-        print(f"# {ghz:.4g} GHz ({kind}): {sum(results)} of {len(ratios)} ratios"
-              + (f", missed {missed}" if missed else "")
-              + f", mc {from_pout * 1e12:.0f} ps after pout, {from_sample * 1e12:.0f} ps after the"
-              f" sampling edge, {time.time() - began:.0f} s")
-        if kind == "grid" and ghz == max(frequencies):
-            window = t > starts[1]
-            current = -data["i(vdiv)"][window]
-            power = np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
+            ends[kind] = result["ghz"]
+        high_min = min(high_min, result["high"])
+        if result["power"] is not None:
+            power = result["power"]
 
     if args.fractional:
         print(f"# ratios applied: {' '.join(map(str, fractional_ratios()))}")
@@ -264,8 +288,8 @@ def main():
         print(f"ratios_ok = {total}")
     if not args.no_ends:
         print(f"ends_ok = {ends_ok}")
-        print(f"end_low_ghz = {inputs[-2][1]:.4f}")
-        print(f"end_high_ghz = {inputs[-1][1]:.4f}")
+        print(f"end_low_ghz = {ends['low']:.4f}")
+        print(f"end_high_ghz = {ends['high']:.4f}")
     print(f"dout_high_min_periods = {high_min:.2f}")
     if frequencies:
         print(f"mc_slack_ps = {mc_slack * 1e12:.1f}")

@@ -4,6 +4,7 @@
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -549,6 +550,7 @@ def crossing_header(folder, entry):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner name when signoff does not set one")
+    parser.add_argument("--jobs", type=int, default=3, help="decks run side by side")
     parser.add_argument("--unit-scale", type=float, default=1.0,
                         help="sizing trial: the pump's unit current this many times the bias block's")
     args = parser.parse_args()
@@ -557,33 +559,39 @@ def main():
     started = time.time()
     entry, header, netlist, folder = sim.context("pump", args.corner)
     vdd = entry["vdd"]
+    # every deck is independent of the others: run them side by side, each with its own
+    # output files (sim.context has written the folder's spiceinit already)
+    decks = [("dc", dc_deck(header, netlist, vdd, 0.5 * vdd), folder)]
+    decks += [(f"match_{code}", match_deck(header, netlist, vdd, code), folder) for code in CODES]
+    decks += [(f"loop_{'open' if broken else 'closed'}", loop_deck(header, netlist, vdd, broken), folder)
+              for broken in (False, True)]
+    decks += [("balance", balance_deck(header, netlist, vdd), folder),
+              ("preset", preset_deck(header, netlist, vdd), folder),
+              ("filter", filter_deck(header, netlist, vdd), folder),
+              ("settle", settle_deck(header, netlist, vdd), folder),
+              ("vmid", vmid_deck(header, netlist, vdd), folder),
+              ("step", step_deck(header, netlist, vdd), folder),
+              ("pulse", pulse_deck(header, netlist, vdd), folder)]
+    crossing = Path(folder) / "crossing"
+    if entry["name"] == CROSSING_CORNER:
+        crossing.mkdir(exist_ok=True)
+        decks.append(("crossing_match_15", match_deck(crossing_header(folder, entry), netlist, vdd, 15), crossing))
+    with ThreadPoolExecutor(max(1, args.jobs)) as pool:
+        jobs = {name: pool.submit(run, name.replace("crossing_", ""), text, where) for name, text, where in decks}
+        logs = {name: job.result() for name, job in jobs.items()}
+
     figures = {}
-    log = run("dc", dc_deck(header, netlist, vdd, 0.5 * vdd), folder)
-    figures.update(dc_figures(log, entry))
-    for code in CODES:
-        run(f"match_{code}", match_deck(header, netlist, vdd, code), folder)
+    figures.update(dc_figures(logs["dc"], entry))
     figures.update(match_figures(folder))
-    for broken in (False, True):
-        run(f"loop_{'open' if broken else 'closed'}", loop_deck(header, netlist, vdd, broken), folder)
     figures.update(loop_figures(folder))
-    run("balance", balance_deck(header, netlist, vdd), folder)
     figures.update(balance_figures(folder, entry["params"]["rscale"], figures["icp_code15_ua"] * 1e-6))
-    run("preset", preset_deck(header, netlist, vdd), folder)
     figures["preset_ohm_max"] = preset_figure(folder)
-    log = run("filter", filter_deck(header, netlist, vdd), folder)
-    figures["lpf_switch_ohm_max"] = filter_figure(log, entry)
-    run("settle", settle_deck(header, netlist, vdd), folder)
+    figures["lpf_switch_ohm_max"] = filter_figure(logs["filter"], entry)
     figures["bias_settle_ns"] = settle_figure(folder)
-    run("vmid", vmid_deck(header, netlist, vdd), folder)
     figures["vmid_settle_ns"] = vmid_figure(folder)
-    run("step", step_deck(header, netlist, vdd), folder)
     figures["preset_step_ns"] = step_figure(folder)
-    run("pulse", pulse_deck(header, netlist, vdd), folder)
     figures.update(pulse_figures(folder))
     if entry["name"] == CROSSING_CORNER:
-        crossing = Path(folder) / "crossing"
-        crossing.mkdir(exist_ok=True)
-        run("match_15", match_deck(crossing_header(folder, entry), netlist, vdd, 15), crossing)
         figures["crossing_mismatch_pct"] = match_figures(crossing, codes=[15])["mismatch_max_pct"]
     sim.print_figures(figures, started)
 

@@ -822,6 +822,20 @@ tree, with two to four other ngspice runs of ours on the machine.
   lock_error_ps 11.358 against 11.179 in the CI run of 33bff0d. The lock run
   itself is unchanged.
 
+- **Inputs and decks side by side in the divider and pump benches.** The
+  divider benches ran their inputs one after another and the pump bench its
+  thirteen decks, and divider_ends, divider_frac and pump are the last
+  benches that signoff starts, so the end of the spec check waited for them
+  on a machine that was otherwise idle. Each input now runs in a folder of its
+  own, three at a time (``--jobs``), and the pump's decks three at a time in
+  its folder, each with its own files. ``python3 benches/divider.py --corner tt
+  --frequencies 5.5 --jobs 3`` (with both ends) printed the same figures as
+  the divider and divider_ends benches of the CI run of 8e3d26e below (ends_ok
+  46, end_low_ghz 1.4927, end_high_ghz 6.6285, mc_slack_ps 414.3, power_mw
+  0.0192) in 485 s of wall time; ``python3 benches/pump.py --corner ss``
+  printed every figure of that run's pump bench at ss to the digit, in 329 s
+  against 670 s.
+
 Together these are expected to save roughly 5000 s of the 37,206 s of bench
 CPU of the run of 33bff0d, which still leaves the run well above 3600 s of wall
 time; the next whole CI run gives the figure.
