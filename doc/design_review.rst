@@ -551,8 +551,10 @@ every one of the new cases fails on the controller of commit ef60b84.
        an hour needs. The model's short steps at one crossing a divided
        cycle, 42 agreement edges, and runs made once for two benches (the
        lock-point band and open-loop pair of lockc and agree, the ring's 16
-       bands of osc and model) are estimated at about 5000 s more. Listed
-       in ``signoff/pending`` as ci-time.
+       bands of osc and model), and divider inputs and pump decks side by
+       side, brought the whole CI run of 4cae6d2 to 5171 s (29,768 s of
+       bench CPU), still above the hour. Listed in ``signoff/pending`` as
+       ci-time.
      - The CI wall time recorded in ``doc/run_time.rst``.
 
 Fractional mode

@@ -839,3 +839,161 @@ tree, with two to four other ngspice runs of ours on the machine.
 Together these are expected to save roughly 5000 s of the 37,206 s of bench
 CPU of the run of 33bff0d, which still leaves the run well above 3600 s of wall
 time; the next whole CI run gives the figure.
+
+The whole CI run of these cuts but the last two (clean clone of commit 8e3d26e,
+2026-12-24, 8 cores) took 7153 s of wall time and ended ``SIGNOFF PASS``: the
+spec check took 5821 s with 38 of 38 rows met, and the faults check 1287 s
+with 4 of 4 caught, the jitter fault's model bench at tt setting its length.
+It ran within 47 s of the 7200 s that CI allows. A loop bench of ours ran
+beside its first 35 minutes on one core.
+
+The machine was slower than in the run of 33bff0d: the prescaler bench, which
+no change touched, took 560 s of CPU over its three corners against 381 s,
+and the agree bench's plain run at tt took 5.55 ms of CPU per Newton iteration
+against 4.23 ms. Counts compare better than seconds between these two runs.
+That run took 94,511 time points and 297,694 iterations against 102,559 and
+322,956 with 46 edges, 7.8 % fewer, and its figures came out the same
+(transistors_peak_ps and transistors_residual_ps 1.574, peak_error_pct 15.00
+against 15.01). The benches' CPU times add up to 42,026 s against 37,206 s.
+The ring runs of osc and model were not shared in this run: signoff gives
+osc a netlist of four cells and model one of eight, so their keys differed.
+The key now holds only the subcircuits that a ring deck reaches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt wall / CPU (s)
+     - ss wall / CPU (s)
+     - ff wall / CPU (s)
+   * - osc
+     - 791 / 782
+     - 1276 / 913
+     - 776 / 753
+   * - prescaler
+     - - / 172
+     - - / 173
+     - - / 215
+   * - divider
+     - 1655 / 1531
+     - 1634 / 1353
+     - 1968 / 1820
+   * - divider_ends
+     - 1243 / 612
+     - 987 / 545
+     - 760 / 642
+   * - divider_frac
+     - 628 / 620
+     - 578 / 572
+     - 1017 / 890
+   * - loop
+     - 2320 / 2367
+     -
+     -
+   * - power
+     - - / 341
+     -
+     -
+   * - model
+     - 3043 / 3540
+     - 3267 / 2556
+     - 2975 / 2537
+   * - lockc
+     - 1528 / 1452
+     - 2156 / 2182
+     - 2095 / 2310
+   * - agree
+     - 2357 / 3176
+     - 2381 / 3149
+     - 2693 / 3013
+   * - pump
+     - 586 / 534
+     - 670 / 613
+     - 632 / 632
+   * - logic
+     - 1761 / 1065
+     -
+     -
+   * - flow
+     - 694 / 966
+     -
+     -
+
+The logic bench needed 1761 s of wall time for 1065 s of CPU, its model cases
+waiting for ngspice slots, past the old 30-minute time-out's margin again. The
+last benches to start were divider_ends, divider_frac and pump, from 61 to 87
+minutes in, and pump at ff ended the spec check alone on the machine.
+
+The whole CI run with every cut on this page (clean clone of commit 4cae6d2,
+2026-12-24, 8 cores, nothing else running) took 5171 s of wall time and ended
+``SIGNOFF PASS``: the spec check took 3958 s with 38 of 38 rows met, every
+figure the same as in the run of 8e3d26e, and the faults check 1174 s with 4
+of 4 caught. The benches' CPU times add up to 29,768 s against 37,206 s in the
+run of 33bff0d and 42,026 s in that of 8e3d26e (on a slower machine: the
+prescaler bench took 387 s over its corners here against 560 s there). The
+agree bench's plain run at tt took the same 94,511 time points as in the run
+of 8e3d26e, in 1086 s of analysis against 1652 s. The model bench read the
+osc bench's ring runs at every corner, and lockc, agree and loop shared their
+band and open-loop pair. The run is still 1571 s above the hour, so the
+ci-time item stays open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt wall / CPU (s)
+     - ss wall / CPU (s)
+     - ff wall / CPU (s)
+   * - osc
+     - 608 / 534
+     - 806 / 590
+     - 603 / 506
+   * - prescaler
+     - - / 131
+     - - / 107
+     - - / 149
+   * - divider
+     - 518 / 1141
+     - 434 / 969
+     - 569 / 1291
+   * - divider_ends
+     - 1386 / 498
+     - 378 / 507
+     - 411 / 619
+   * - divider_frac
+     - 1150 / 595
+     - 294 / 480
+     - 647 / 700
+   * - loop
+     - 1657 / 1599
+     -
+     -
+   * - power
+     - - / 257
+     -
+     -
+   * - model
+     - 1665 / 2042
+     - 2182 / 1294
+     - 1734 / 1410
+   * - lockc
+     - 976 / 1059
+     - 1997 / 1674
+     - 1187 / 1575
+   * - agree
+     - 1331 / 2237
+     - 1958 / 2310
+     - 1974 / 2456
+   * - pump
+     - 341 / 395
+     - 406 / 507
+     - 350 / 444
+   * - logic
+     - 1592 / 919
+     -
+     -
+   * - flow
+     - 570 / 773
+     -
+     -
+

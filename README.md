@@ -48,21 +48,21 @@ The split lock runs (`benches/lockc.py`) and the agreement bench (`benches/agree
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone of commit 75fba57 (2026-12-23, this machine's 8 cores, empty HOME), with doubled wire loads (wire = 2) at every corner and the main-branch balanced pump. It ended `SIGNOFF PASS` after 5270 s: the spec check passed 38 of 38 rows in 4454 s, the four faults were caught in 779 s, and the stretch row static_phase is now met at every corner. The limits are the specification's, and rows marked "own row" are the project's own. The margins that the doubled loads leave against the loads as estimated are in `doc/margins.rst` (from the run of a57b021, before the pump changed).
+The figures below are from one whole run of `.ci/run` on a clean clone of commit 4cae6d2 (2026-12-24, this machine's 8 cores, empty HOME), with doubled wire loads (wire = 2) at every corner and the main-branch balanced pump. It ended `SIGNOFF PASS` after 5171 s: the spec check passed 38 of 38 rows in 3958 s and the four faults were caught in 1174 s, for 29,768 s of bench CPU. The run is still above the hour that the project aims for (`signoff/pending`, ci-time; `doc/run_time.rst`). The limits are the specification's, and rows marked "own row" are the project's own. The margins that the doubled loads leave against the loads as estimated are in `doc/margins.rst` (from the run of a57b021, before the pump changed).
 
 | Row | Figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|---|
 | fout_low, fout_high | osc.fmin_ghz, fmax_ghz | ≤ 2.5, ≥ 4.5 GHz | 1.49, 6.63 | 1.03, 5.29 | 2.26, 8.06 | schematic, ring with its bias and loop loads |
-| band_overlap | osc.overlap_min_pct | ≥ 15 % | 58.5 | 44.0 | 70.6 | schematic |
+| band_overlap | osc.overlap_min_pct | ≥ 15 % | 58.4 | 44.1 | 70.7 | schematic |
 | prescaler_fmax, prescaler_fmin | prescaler.fmax_ghz, fmin_ghz | ≥ 5.5, ≤ 2 GHz | 15.25, 0.5 | 10.75, 0.5 | 21.56, 0.5 | schematic, driven by the ring's output stage |
 | divide_ratios | divider.ratios_ok | ≥ 115 | 115 | 115 | 115 | schematic |
 | divide_ends (own row) | divider_ends.ends_ok | ≥ 46 | 46 | 46 | 46 | schematic, band 0 at 0.20 V and band 15 at 0.50 V |
-| lock_typical | loop.lock_error_ps | ≤ 20 ps | 11.18 (2 ps step) |  |  | schematic, whole loop |
+| lock_typical | loop.lock_error_ps | ≤ 20 ps | 11.36 (2 ps step) |  |  | schematic, whole loop |
 | lock_settle | lockc.lock_error_ps | ≤ 20 ps | 3.83 | 3.07 | 0.70 | fitted ring and divider with the schematic PFD, pump, filter and bias |
 | lock_count, lock_sign | lockc.count_error, sign_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | schematic top, ten cycles from lock with ±20 ps |
 | power | power.total_mw | ≤ 20 mW | 2.85 at 4.5 GHz |  |  | schematic, 1 ps step |
-| bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.21, 5.31 | 5.16, 5.41 | 5.39, 5.48 | model fitted at the corner |
-| peaking | model.peaking_db | ≤ 1.5 dB | 0.36 | 0.47 | 0.59 | model |
+| bandwidth_low, bandwidth_high | model.bw_min_mhz, bw_max_mhz | 3.5 to 7 MHz | 5.24, 5.32 | 5.16, 5.19 | 5.43, 5.53 | model fitted at the corner |
+| peaking | model.peaking_db | ≤ 1.5 dB | 0.39 | 0.45 | 0.60 | model |
 | lock_time | model.lock_us | ≤ 15 µs | 12.07 | 12.07 | 12.35 | model with the RTL |
 | monitor_detect | model.detect_us | ≤ 3 µs | 1.43 | 2.45 | 1.14 | model with the RTL |
 | monitor_quiet | model.false_flags | 0 | 0 | 0 | 0 | model with the RTL |
@@ -72,14 +72,14 @@ The figures below are from one whole run of `.ci/run` on a clean clone of commit
 | pump_match (own row) | pump.mismatch_max_pct | ≤ 5 % | 0.50 | 0.75 | 0.47 | schematic pump, 2 ns pulses, codes 0, 5, 15 over 0.20 to 0.50 V |
 | pump_match_crossing (own row) | pump.crossing_mismatch_pct | ≤ 5 % |  | 0.33 |  | schematic, code 15, ss with passives 20 % low |
 | pump_balance_margin (own row) | pump.balance_pm_deg | ≥ 45° | 71.1 | 80.1 | 61.5 | schematic, small signal |
-| model_peak, model_residual | agree.peak_error_pct, residual_error_pct | ≤ 20 % | 9.24, 4.68 | 7.57, 2.35 | 15.00, 11.03 | model (5 ps step, not converged) against the schematic top, 20 ps step |
-| flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns | ≥ 0, ≥ 0 ns | 0.0152, 0.0233 (slow and fast libraries) |  |  | routed controller, OpenROAD flow, 5 % derate |
+| model_peak, model_residual | agree.peak_error_pct, residual_error_pct | ≤ 20 % | 15.00, 9.58 | 6.76, 0.30 | 11.13, 6.27 | model (5 ps step, not converged) against the schematic top, 20 ps step |
+| flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns | ≥ 0, ≥ 0 ns | 0.0745, 0.0241 (slow and fast libraries) |  |  | routed controller, OpenROAD flow, 5 % derate |
 | flow_route | flow.route_violations | 0 | 0 |  |  | routed controller |
 | divide_frac (own row) | divider_frac.frac_ok | ≥ 64 | 64 | 64 | 64 | schematic, a new ratio every divided cycle, 9 to 31 |
-| frac_lock, frac_error (own rows) | model.frac_lock_us, frac_error_ps | ≤ 15 µs, ≤ 20 ps | 12.07, 2.53 | 12.07, 2.05 | 13.09, 3.55 | model with the RTL at N = 14.25 |
+| frac_lock, frac_error (own rows) | model.frac_lock_us, frac_error_ps | ≤ 15 µs, ≤ 20 ps | 12.07, 2.54 | 12.07, 2.06 | 12.07, 4.30 | model with the RTL at N = 14.25 |
 | frac_cycles (own row) | model.frac_wrong_cycles | 0 | 0 | 0 | 0 | model with the RTL at N = 14.25 |
 | frac_spur, frac_jitter (own rows) | model.frac_spur_dbc, frac_jitter_ps | ≤ -35 dBc, ≤ 2.3 ps | -40.4, 1.08 (an estimate) |  |  | MASH 1-1-1 noise through the fitted loop |
-| logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns | 0, ≥ 8, 0 | 0, 22, 0 |  |  | RTL |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, reset_unknowns | 0, ≥ 8, 0 | 0, 30, 0 |  |  | RTL |
 
 ![Phase noise by source at 4.5 GHz, tt, an estimate](doc/plots/phase_noise_tt.png)
 
