@@ -182,9 +182,9 @@ def top_setup(corner_name, vdd, header, netlist, folder, band, guess, workers=2,
         return top.open_pair(folder, header, netlist, band, guess, vdd, RATIO * FREF, STEP_PS, extra,
                              workers=workers), extra
 
-    texts = (Path(header).read_text(), Path(netlist).read_text())
     parts = (vdd, band, guess, float(STEP_PS), workers)
-    preset, extra = sim.shared("open_pair", corner_name, parts, texts, compute, log)
+    preset, extra = sim.shared("open_pair", corner_name, parts, sim.corner_texts(sim.corner(corner_name)), compute,
+                               log)
     return TopSetup(header, netlist, folder, vdd, band, preset, extra)
 
 

@@ -87,8 +87,8 @@ adiv tc q2 null ~div_rst_n div_d null divflop
 
 * Only one ring crossing in a divided period launches a divided edge: the one that
 * raises pout (q2) while tc is high, which comes while q1 is high and q2 low. The ring
-* keeps its fine steps after a crossing for that one alone; on every crossing while tc
-* was high they cost 2.3 times the time points of a lock run at N = 18 (doc/run_time.rst)
+* keeps its fine steps after a crossing for that one alone; taken at every crossing while
+* tc was high, they gave a lock run at N = 18 2.3 times the time points of none (doc/model.rst)
 afine_g [tc q1 ~q2] fine_d and3
 .model and3 d_and(rise_delay=2e-12 fall_delay=2e-12)
 afine [fine_d] [fine_a] toanalog
